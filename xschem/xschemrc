@@ -1,0 +1,3 @@
+# samux4 schematics: the kit's libraries, then this folder
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
