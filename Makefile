@@ -5,17 +5,36 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check test signoff clean
+.PHONY: all build netlists frame check test signoff clean
 
-all: netlists
+# main job: the whole circuit through its frames at typical
+all: frame
+
+build: netlists
 
 netlists: $(NETLISTS)
 
-# Keep only the cell's own subcircuit: signoff supplies every listed cell once.
+frame: build
+	signoff sim signoff/samux4.toml frame --corner tt
+
+check: test signoff
+
+test:
+	python3 -m pytest -q tests
+
+signoff: build
+	signoff run signoff/samux4.toml
+
+# Keep only the cell's own subcircuit, because signoff supplies every listed
+# cell once. Top-level netlisting drops the symbol's parameters, so they are
+# taken from its template and put back on the .subckt line.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem/$* $<
-	awk '/^\.subckt/{on=1} on{print} /^\.ends/{exit}' build/xschem/$*/$*.spice > $@
+	params=$$(sed -n 's/^template="name=[^ "]*\(.*\)"$$/\1/p' xschem/$*.sym); \
+	awk -v params="$$params" '/^\.subckt/ {on = 1; $$0 = $$0 params} on {print} /^\.ends/ {exit}' \
+	  build/xschem/$*/$*.spice > $@
+	@grep -q '^\.ends' $@ || { echo "no subcircuit $* in the netlist" >&2; rm -f $@; exit 1; }
 
 clean:
 	rm -rf build

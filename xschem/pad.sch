@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {Input pad cell: clamp diodes on the pin side, poly series resistor to the core} -200 -260 0 0 0.3 0.3 {}
-T {1 kOhm with Cs = 3 pF keeps the track time constant near 6 ns} 60 -40 0 0 0.2 0.2 {}
-T {small junctions keep leakage in the pA range} -320 100 0 0 0.2 0.2 {}
+T {1 kOhm at tt and 27 C keeps the track time constant with Cs = 3 pF near 6 ns} 60 -40 0 0 0.2 0.2 {}
+T {2 um x 2 um junctions keep leakage in the pA range (the kit scales area in um2 and perim in um)} -320 100 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -180 0 0 {name=p1 lab=pin}
 C {iopin.sym} 300 -180 0 0 {name=p2 lab=core}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -140 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1
 W=1.41
-L=4.4
+L=3.15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -22,16 +22,16 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=core}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/diode.sym} -200 -60 0 0 {name=D1
 model=diode_pd2nw_05v5
-area=4e-12
-perim=8e-6
+area=4
+perim=8
 spiceprefix=X
 }
 C {lab_pin.sym} -200 -90 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} -200 -30 0 0 {name=l5 lab=pin}
 C {sky130_fd_pr/diode.sym} -200 60 0 0 {name=D2
 model=diode_pw2nd_05v5
-area=4e-12
-perim=8e-6
+area=4
+perim=8
 spiceprefix=X
 }
 C {lab_pin.sym} -200 30 0 0 {name=l6 lab=pin}

@@ -1,0 +1,1 @@
+"""samux4 measurement scripts and model."""

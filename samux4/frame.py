@@ -1,0 +1,119 @@
+"""Reads, settling errors, power and frame checks from the frame bench's waveforms.
+
+The bench runs seven conversion frames: one with distinct inputs, two with
+alternating full-scale inputs (the second is judged), then four in which the
+bench clock stops for 400 ns at the end of slot k, extending that slot alone.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from samux4.waveform import WaveformError, average, crossings, load_table, value_at
+
+CHANNELS = 4
+FRAMES = 7
+DISTINCT = 0
+FIRST_ALTERNATING = 1
+JUDGED = 2
+EXTENDED = {1: 3, 2: 4, 3: 5, 4: 6}
+
+READ_DELAY = 2e-9
+OPENING_TOLERANCE = 5e-3
+FRAME_PERIOD = 1e-6
+
+COLUMNS = ["outp", "outn", "busy", "overrun", "vsupply", "isupply"] + [
+    f"{name}{k}" for k in range(1, CHANNELS + 1) for name in ("en", "vin")
+]
+
+
+class FrameError(Exception):
+    pass
+
+
+def slot_edges(time, enable, threshold, starts, ends):
+    """One (rise, fall) pair of a slot enable in every frame window."""
+    rises = crossings(time, enable, threshold, +1)
+    falls = crossings(time, enable, threshold, -1)
+    pairs = []
+    for start, end in zip(starts, ends):
+        rise = rises[(rises >= start) & (rises < end)]
+        fall = falls[(falls >= start) & (falls < end)]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
+            return None
+        pairs.append((rise[0], fall[0]))
+    return pairs
+
+
+def analyse(table):
+    missing = [name for name in COLUMNS if name not in table]
+    if missing:
+        raise FrameError(f"columns missing: {' '.join(missing)}")
+
+    time = table["time"]
+    differential = table["outp"] - table["outn"]
+    threshold = 0.5 * float(np.median(table["vsupply"]))
+
+    # frame checks
+    if np.max(table["overrun"]) > threshold:
+        raise FrameError("overrun rose")
+    starts = crossings(time, table["busy"], threshold, +1)
+    if len(starts) != FRAMES:
+        raise FrameError(f"busy pulsed {len(starts)} times, {FRAMES} frames were run")
+    ends = np.append(starts[1:], time[-1])
+
+    # reads 2 ns after each enable falls
+    reads = np.zeros((FRAMES, CHANNELS))
+    inputs = np.zeros((FRAMES, CHANNELS))
+    openings = np.zeros((FRAMES, CHANNELS))
+    for k in range(CHANNELS):
+        pairs = slot_edges(time, table[f"en{k + 1}"], threshold, starts, ends)
+        if pairs is None:
+            raise FrameError(f"en{k + 1} does not open and close once in every frame")
+        for f, (rise, fall) in enumerate(pairs):
+            reads[f, k] = value_at(time, differential, fall + READ_DELAY)
+            openings[f, k] = value_at(time, differential, rise)
+            inputs[f, k] = value_at(time, table[f"vin{k + 1}"], starts[f])
+
+    # judged slots start from the opposite full scale
+    for k in range(CHANNELS):
+        miss = abs(openings[JUDGED, k] + inputs[JUDGED, k])
+        if miss > OPENING_TOLERANCE:
+            raise FrameError(
+                f"channel {k + 1}'s judged slot opened {miss * 1e3:.2f} mV away from the opposite full scale"
+            )
+
+    figures = {"static_err_mv": float(np.max(np.abs(reads[DISTINCT] - inputs[DISTINCT]))) * 1e3}
+    for channel, frame in EXTENDED.items():
+        error = abs(reads[JUDGED, channel - 1] - reads[frame, channel - 1])
+        figures[f"err_ch{channel}_uv"] = error * 1e6
+
+    power = table["vsupply"] * table["isupply"]
+    figures["power_mw"] = average(time, power, starts[JUDGED], starts[JUDGED] + FRAME_PERIOD) * 1e3
+    figures["ch1_history_uv"] = abs(reads[FIRST_ALTERNATING, 0] - reads[JUDGED, 0]) * 1e6
+    return figures, reads, inputs
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    else:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frame.dat")
+
+    try:
+        figures, reads, inputs = analyse(load_table(path))
+    except (FrameError, WaveformError) as error:
+        print(f"frame: {error}", file=sys.stderr)
+        return 1
+
+    for f in range(FRAMES):
+        cells = " ".join(f"{reads[f, k] * 1e3:9.3f}/{inputs[f, k] * 1e3:8.2f}" for k in range(CHANNELS))
+        print(f"* frame {f + 1} read/input mV: {cells}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
