@@ -36,5 +36,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  build/xschem/$*/$*.spice > $@
 	@grep -q '^\.ends' $@ || { echo "no subcircuit $* in the netlist" >&2; rm -f $@; exit 1; }
 
+# sequencer build
+SEQUENCER_VVP := build/seq/frame_driver.vvp
+
+.PHONY: sequencer
+sequencer: $(SEQUENCER_VVP)
+build: sequencer
+
+$(SEQUENCER_VVP): rtl/seq.sv bench/frame_driver.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s frame_driver -o $@ bench/frame_driver.sv rtl/seq.sv
+
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ E {}
 T {Input pad cell: clamp diodes on the pin side, poly series resistor to the core} -200 -260 0 0 0.3 0.3 {}
 T {1 kOhm at tt and 27 C keeps the track time constant with Cs = 3 pF near 6 ns} 60 -40 0 0 0.2 0.2 {}
 T {2 um x 2 um junctions keep leakage in the pA range (the kit scales area in um2 and perim in um)} -320 100 0 0 0.2 0.2 {}
+T {ESD models of the same junctions: the plain ones carry a 1 nOhm series resistance that stalls the transient} -320 130 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -180 0 0 {name=p1 lab=pin}
 C {iopin.sym} 300 -180 0 0 {name=p2 lab=core}
 C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
@@ -21,7 +22,7 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=pin}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=core}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/diode.sym} -200 -60 0 0 {name=D1
-model=diode_pd2nw_05v5
+model=diode_pd2nw_05v5_esd
 area=4
 perim=8
 spiceprefix=X
@@ -29,7 +30,7 @@ spiceprefix=X
 C {lab_pin.sym} -200 -90 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} -200 -30 0 0 {name=l5 lab=pin}
 C {sky130_fd_pr/diode.sym} -200 60 0 0 {name=D2
-model=diode_pw2nd_05v5
+model=diode_pw2nd_05v5_esd
 area=4
 perim=8
 spiceprefix=X

@@ -1,0 +1,193 @@
+* SHA noise in hold with the output mux and the converter load
+
+.param ibias_value=100u
+.param load_on=1
+
+* Supplies and references
+Vdd vdd 0 {vdd}
+Vcm vcm_source 0 0.8
+Rcm vcm_source vcm 10
+Ib ibias 0 {ibias_value}
+Rib ibias 0 5Meg
+Cib ibias 0 50f
+
+* Hold phases
+Vp1p p1p 0 0
+Vp1pb p1pb 0 {vdd}
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp2b p2b 0 0
+Ven en 0 {vdd*load_on}
+Venb enb 0 {vdd*(1-load_on)}
+
+* Front end, 500 Ohm, and the pads
+Vinp front_p 0 0.8 ac 1
+Vinn front_n 0 0.8
+Rfp front_p pin_p 500
+Rfn front_n pin_n 500
+Xpadp pin_p inp vdd 0 pad
+Xpadn pin_n inn vdd 0 pad
+
+* Hold network of the sha cell
+Xota sum_n sum_p outp outn cmctl cmref ibias vdd 0 ota
+Xcmfb outp outn cmctl cmref p1 p1b vdd 0 cmfb
+XCSP1 sum_p bottom_p sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCSP2 sum_p bottom_p sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCSP3 sum_p bottom_p sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCSP4 sum_p bottom_p sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCSN1 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCSN2 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCSN3 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCSN4 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
+XCO outp outn sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2 MF=1 m=1
+XMT1N sum_p p1p vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT1P sum_p p1pb vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2N sum_n p1p vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2P sum_n p1pb vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMI1N bottom_p p1 inp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMI1P bottom_p p1b inp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMI2N bottom_n p1 inn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMI2P bottom_n p1b inn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF1N bottom_p p2 outp 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF1P bottom_p p2b outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMF2N bottom_n p2 outn 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF2P bottom_n p2b outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMR1N outp p1 vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR1P outp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR2N outn p1 vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMR2P outn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* DC paths for the operating point only
+* The top plates and cmctl float in hold, so 1 GH inductors give them the charge they would have
+* after a clean track phase: Cs shorted for the differential loop, cmctl at cmref for the common mode.
+Ltop_p sum_p bottom_p 1G
+Ltop_n sum_n bottom_n 1G
+Ecm cm_target 0 vol='V(cmref) + 0.5*(V(outp) + V(outn)) - V(vcm)'
+Lcm cm_target cmctl 1G
+
+* Output mux, the SHA on input 1 and the other inputs parked at vcm
+Xmux outp outn vcm vcm vcm vcm vcm vcm en enb 0 vdd 0 vdd 0 vdd load_p load_n vdd 0 outmux
+
+* Wire loads as estimated in the top netlist
+Cwire_outp outp 0 15f
+Cwire_outn outn 0 15f
+Cwire_load_p load_p 0 50f
+Cwire_load_n load_n 0 50f
+
+* Converter load
+Xload_p load_p 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+Xload_n load_n 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+
+* Temperature for kT
+Btemp temperature 0 v=temper
+
+.control
+set num_threads=1
+set worst = -1
+set poly_ok = 1
+
+foreach bias 100u 70u
+  alterparam ibias_value = $bias
+  reset
+  op
+  let kt = 1.380649e-23*(v(temperature) + 273.15)
+  set kt_value = "$&kt"
+  noise v(load_p, load_n) Vinp dec 20 1k 10G 1
+  if length(onoise_total) < 1
+    echo the noise analysis gave no result
+    quit 1
+  end
+  let hold_v2 = onoise_total^2
+  let sampled_v2 = 2*$kt_value/3e-12
+  let total_uv = sqrt(hold_v2 + sampled_v2)*1e6
+  let hold_uv = onoise_total*1e6
+  let sampled_uv = sqrt(sampled_v2)*1e6
+  echo estimate at ibias $bias: hold $&hold_uv uV rms from .noise at the load, 1 kHz to 10 GHz, sampled 2kT/Cs $&sampled_uv uV rms, total $&total_uv uV rms
+
+  * Contributions by block
+  * A device vector that is missing means a cell changed, so the bench stops rather than
+  * print a partial sum. Noise values are never negative, so -1 marks a failed lookup.
+  let missing = 0
+  let mux_v2 = 0
+  set nfet = ".msky130_fd_pr__nfet_01v8_lvt"
+  set pfet = ".msky130_fd_pr__pfet_01v8_lvt"
+  foreach branch 1p 1n 2p 2n 3p 3n 4p 4n
+    foreach device xmn$branch$nfet xmdn$branch$nfet xmp$branch$pfet xmdp$branch$pfet
+      let term = -1
+      let term = onoise_total.m.xmux.$device
+      if term < 0
+        let missing = missing + 1
+      else
+        let mux_v2 = mux_v2 + term^2
+      end
+    end
+  end
+
+  let ota_v2 = 0
+  foreach device xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__pfet_01v8 xm5.msky130_fd_pr__pfet_01v8 xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__nfet_01v8 xm9.msky130_fd_pr__nfet_01v8 xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8 xm12.msky130_fd_pr__pfet_01v8 xm13.msky130_fd_pr__pfet_01v8_lvt xm14.msky130_fd_pr__pfet_01v8 xm15.msky130_fd_pr__nfet_01v8 xm16.msky130_fd_pr__pfet_01v8 xm17.msky130_fd_pr__nfet_01v8 xm18.msky130_fd_pr__nfet_01v8 xm19.msky130_fd_pr__pfet_01v8_lvt xm20.msky130_fd_pr__pfet_01v8 xm21.msky130_fd_pr__pfet_01v8_lvt xm22.msky130_fd_pr__nfet_01v8 xm23.msky130_fd_pr__nfet_01v8
+    let term = -1
+    let term = onoise_total.m.xota.$device
+    if term < 0
+      let missing = missing + 1
+    else
+      let ota_v2 = ota_v2 + term^2
+    end
+  end
+
+  * The p1 switches are open in hold, so the pads reach the output only through their
+  * capacitance. Their track-phase noise is part of the sampled 2kT/Cs term.
+  let pad_v2 = 0
+  foreach resistor xpadp.xr1.rhead xpadp.xr1.rbody xpadn.xr1.rhead xpadn.xr1.rbody
+    let term = -1
+    let term = onoise_total_r.$resistor
+    if term < 0
+      let missing = missing + 1
+    else
+      let pad_v2 = pad_v2 + term^2
+    end
+    if term <= 0
+      echo poly resistor $resistor shows no noise at ibias $bias
+      set poly_ok = 0
+    end
+  end
+
+  if missing > 0
+    echo $&missing device noise vectors are missing at ibias $bias
+    quit 1
+  end
+  let rest_v2 = hold_v2 - mux_v2 - ota_v2 - pad_v2
+  if rest_v2 < 0
+    let rest_v2 = 0
+  end
+  let pad_uv = sqrt(pad_v2)*1e6
+  let mux_uv = sqrt(mux_v2)*1e6
+  let ota_uv = sqrt(ota_v2)*1e6
+  let rest_uv = sqrt(rest_v2)*1e6
+  echo hold noise at the load by block at ibias $bias, uV rms
+  echo   pad resistors $&pad_uv
+  echo   mux switches $&mux_uv
+  echo   OTA $&ota_uv
+  echo   the rest (SHA and CMFB switches, bench sources) $&rest_uv
+
+  if total_uv > $worst
+    set worst = "$&total_uv"
+    set worst_pad = "$&pad_uv"
+    set worst_mux = "$&mux_uv"
+    set worst_ota = "$&ota_uv"
+  end
+end
+
+* The hold output is unity-gain to the input, so output noise at the load is read as input-referred.
+if $worst < 0
+  echo no noise figure was measured
+  quit 1
+end
+echo estimate: in_uv is .noise in hold plus sampled 2kT/Cs, not a noise transient
+echo in_uv = $worst
+echo pad_uv = $worst_pad
+echo mux_uv = $worst_mux
+echo ota_uv = $worst_ota
+echo poly_noise_ok = $poly_ok
+.endc
+.end
