@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Cascoded NMOS bank, 10 uA a unit (W 6 um, L 2 um), ratios 10, 7, 7 and 7} -400 -560 0 0 0.3 0.3 {}
+T {Cascoded NMOS bank, 10 uA a unit (W 6 um, L 2 um), ratios k1 = 10 for channel 1 and k2 = 7 for channels 2 to 4 (symbol parameters)} -400 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -560 -480 0 0 {name=p1 lab=iref}
 C {opin.sym} -560 -440 0 0 {name=p2 lab=ibias1}
 C {opin.sym} -560 -420 0 0 {name=p3 lab=ibias2}
