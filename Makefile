@@ -5,12 +5,20 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists frame check test signoff clean
+.PHONY: all build netlists python frame check test signoff clean
 
 # main job: the whole circuit through its frames at typical
 all: frame
 
-build: netlists
+build: netlists python
+
+# Python packages of the measurement scripts and tests
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -19,7 +27,7 @@ frame: build
 
 check: test signoff
 
-test:
+test: python
 	python3 -m pytest -q tests
 
 signoff: build

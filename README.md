@@ -14,7 +14,7 @@ The SHAs are biased by tapering. Channel 1 has to flip around and drive the conv
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/samux4.toml BENCH --corner CORNER` runs of the benches listed further down. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V at each process corner. Mismatch rows hold over 30 fixed-seed samples.
+Every figure below comes from the schematic (no block is drawn yet), from one whole sign-off run, `bash .ci/run` in a clean clone on 8 cores (its `signoff run` leaves them in build/signoff/samux4/spec/values.csv). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V. Mismatch rows hold over 30 fixed-seed samples at ss_cold, as the specification asks. An empty cell is a corner at which the row is not judged.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -26,17 +26,17 @@ Every figure below comes from the schematic (no block is drawn yet), from `signo
 | power | 6 mW | 1.99 | | | frame |
 | droop over 400 ns | 125 uV | | | 0.0003 | droop |
 | noise (estimate from .noise plus kT/C) | 150 uV rms | 135.3 | 129.4 | 140.9 | noise |
-| mismatch, channel 1, every sample | 250 uV | 27.5 | | | mismatch |
-| mismatch, channel 4, every sample | 250 uV | 16.2 | | | mismatch |
-| offset sigma, channel 1 | 3 mV | 1.83 | | | mismatch |
-| offset sigma, channel 4 | 3 mV | 1.33 | | | mismatch |
-| pad leakage | 2 nA | 0.0093 | | | pad |
+| mismatch, channel 1, worst sample | 250 uV | | 6.5 | | mismatch |
+| mismatch, channel 4, worst sample | 250 uV | | 5.5 | | mismatch |
+| offset sigma, channel 1 | 3 mV | | 1.81 | | mismatch |
+| offset sigma, channel 4 | 3 mV | | 1.33 | | mismatch |
+| pad leakage | 2 nA | 0.0093 | 0.0093 | 0.0093 | pad |
 | differential phase margin | 60 deg | 83.0 | 83.1 | 81.8 | stability |
 | common-mode phase margin | 45 deg | 73.8 | 72.6 | 74.7 | stability |
 | start-up common mode | 20 mV | 3.02 | 3.96 | 2.31 | startup |
 | taper saving (stretch) | 85 % | 78.0 | 78.1 | 78.0 | taper |
 
-The mismatch figures above are from a 30-sample run at tt while designing. The row itself is judged at ss_cold in the sign-off. The settling errors are far inside the limit at every corner, so the first-cut bias is generous. The largest static error is charge from the mux at the read instant, 2.4 mV at full scale (frame at tt), which is above the 2 mV share that the static budget gives it. The model, the sequencer's own bench and flow, the drawn slice and the planted faults are not built yet, and their rows stand open in `signoff/pending`.
+The phase order rows (p1p leads p1 by 0.91 ns at the least, en1 follows p2 by 0.24 ns, p1 and p2 are apart by 0.74 ns) and the OTA's gain at the ends of the swing (64.5 dB at the least, against the 60 dB of the static budget) come from the same run. The settling errors are far inside the limit at every corner, so the first-cut bias is generous. The largest static error is charge from the mux at the read instant, 2.4 mV at full scale (frame at tt), which is above the 2 mV share that the static budget gives it. The model, the sequencer's own bench and flow, the drawn slice and the planted faults are not built yet, and their rows stand open in `signoff/pending`.
 
 ## Running it
 
@@ -48,7 +48,7 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 | `make check` | runs the Python tests, then the whole sign-off (`signoff run signoff/samux4.toml`) |
 | `signoff sim signoff/samux4.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`.
+Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. In a clean clone on 8 cores the whole of it took 5.5 minutes (35 minutes of CPU), of which the sign-off's spec check took 319 s.
 
 ## Blocks
 
