@@ -1,1 +1,1 @@
-"""samux4 measurement scripts and model."""
+"""samux4 measurement scripts."""
