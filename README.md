@@ -48,7 +48,7 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 | `make check` | runs the Python tests, then the whole sign-off (`signoff run signoff/samux4.toml`) |
 | `signoff sim signoff/samux4.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. In a clean clone on 8 cores the whole of it took 5.5 minutes (35 minutes of CPU), of which the sign-off's spec check took 319 s.
+Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. In a clean clone on 8 cores the whole of it took 7.5 minutes (46 minutes of CPU), of which the sign-off's spec check took 434 s.
 
 ## Blocks
 
