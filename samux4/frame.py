@@ -1,9 +1,4 @@
-"""Reads, settling errors, power and frame checks from the frame bench's waveforms.
-
-The bench runs seven conversion frames: one with distinct inputs, two with
-alternating full-scale inputs (the second is judged), then four in which the
-bench clock stops for 400 ns at the end of slot k, extending that slot alone.
-"""
+"""Reads, settling errors, power and frame checks from the frame bench's waveforms."""
 
 import os
 import sys
@@ -12,6 +7,8 @@ import numpy as np
 
 from samux4.waveform import WaveformError, average, crossings, load_table, value_at
 
+# Frame 0 has distinct inputs, 1 and 2 alternate at full scale (2 is judged),
+# and frames 3 to 6 extend the slot of channel 1 to 4 by 400 ns.
 CHANNELS = 4
 FRAMES = 7
 DISTINCT = 0
