@@ -182,9 +182,9 @@ C {lab_pin.sym} 580 260 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 620 290 0 1 {name=l35 lab=sink_n}
 C {lab_pin.sym} 620 260 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M10
-W=25
-L=1
-nf=5
+W=16
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -199,11 +199,11 @@ C {lab_pin.sym} 920 230 0 1 {name=l37 lab=sink_p}
 C {lab_pin.sym} 880 260 0 0 {name=l38 lab=cmctl}
 C {lab_pin.sym} 920 290 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 920 260 0 1 {name=l40 lab=vss}
-T {CMFB sink, 25 um2} 840 320 0 0 0.2 0.2 {}
+T {CMFB sink, long and narrow: gm/Id near 7 halves its noise against the pair} 840 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M11
-W=25
-L=1
-nf=5
+W=16
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -314,7 +314,7 @@ C {lab_pin.sym} 920 490 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 920 520 0 1 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M17
 W=1
-L=2
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1220 490 0 1 {name=l65 lab=vbnc}
 C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=vbnc}
 C {lab_pin.sym} 1220 550 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 520 0 1 {name=l68 lab=vss}
-T {long diode, sink Vds near 0.2 V} 1140 580 0 0 0.2 0.2 {}
+T {long diode, sink Vds near 0.25 V} 1140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=M18
 W=8.0
 L=1
@@ -424,9 +424,9 @@ C {lab_pin.sym} 880 780 0 0 {name=l86 lab=vbnc}
 C {lab_pin.sym} 920 810 0 1 {name=l87 lab=replica_sink}
 C {lab_pin.sym} 920 780 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M23
-W=5.0
-L=1
-nf=1
+W=3.2
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
