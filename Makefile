@@ -55,5 +55,21 @@ $(SEQUENCER_VVP): rtl/seq.sv bench/frame_driver.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s frame_driver -o $@ bench/frame_driver.sv rtl/seq.sv
 
+# slice layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: build/layout/sha.gds
+
+# Magic exits 0 after a Tcl error, so the GDS is removed first and must be there afterwards.
+build/layout/sha.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+layout-png: build/layout/sha.gds
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $< doc/sha_layout.png
+
 clean:
 	rm -rf build
