@@ -1,51 +1,68 @@
-* samux4 output mux: on-resistance and charge at the read instant
+* samux4 output mux: on-resistance, and charge at the read instant behind an SHA in hold
 
-.param rise=0.2n slot_start=5n slot_end=95n
+.param ibias_value=100u
+.param level=0.5
 Vdd vdd 0 {vdd}
+Vcm vcm_src 0 0.8
+Rcm vcm_src vcm 50
+Ccm vcm 0 2p
+Ib ibias 0 {ibias_value}
+Rib ibias 0 5Meg
 
-* SHA outputs: held value behind the closed-loop output resistance and C_self
-V1p s1p 0 1.05
-V1n s1n 0 0.55
-R1p s1p in1p 1k
-R1n s1n in1n 1k
-C1p in1p 0 3.5p
-C1n in1n 0 3.5p
-V2p in2p 0 0.55
-V2n in2n 0 1.05
-V3p in3p 0 0.55
-V3n in3n 0 1.05
-V4p in4p 0 0.55
-V4n in4n 0 1.05
+* Channel 1's input, level = differential input over the 0.5 V full scale
+Vinp src_p 0 {0.8 + 0.25*level}
+Vinn src_n 0 {0.8 - 0.25*level}
+Rsp src_p pin_p 500
+Rsn src_n pin_n 500
+xpadp pin_p core_p vdd 0 pad
+xpadn pin_n core_n vdd 0 pad
 
-* channel 1 slot, the others held open
-Ven1 drive1 0 pulse(0 {vdd} {slot_start} {rise} {rise} {slot_end - slot_start - rise} 1u)
-Ven1b drive1b 0 pulse({vdd} 0 {slot_start} {rise} {rise} {slot_end - slot_start - rise} 1u)
-Ren1 drive1 en1 100
-Ren1b drive1b en1b 100
-Voff off 0 0
-Von on 0 {vdd}
-Ren2 off en2 100
-Ren2b on en2b 100
-Ren3 off en3 100
-Ren3b on en3b 100
-Ren4 off en4 100
-Ren4b on en4b 100
-xmux in1p in1n in2p in2n in3p in3n in4p in4n en1 en1b en2 en2b en3 en3b en4 en4b outp outn vdd 0 outmux
+* track, then one hold with channel 1's slot
+Vtrk trk_src 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
+Rtrk trk_src trk 200
+Vsel1 sel1_src 0 PWL(0 0 150n 0 150.2n {vdd} 240n {vdd} 240.2n 0)
+Rsel1 sel1_src sel1 200
+Vsel0 sel0 0 0
+Rsel2 sel0 sel2 200
+Rsel3 sel0 sel3 200
+Rsel4 sel0 sel4 200
+xphase trk sel1 sel2 sel3 sel4 p1p p1pb p1 p1b p2 p2b
++ en1 en1b en2 en2b en3 en3b en4 en4b vdd 0 phase_gen
 
-* converter load, left at the opposite full scale
-Cloadp outp 0 1p
-Cloadn outn 0 1p
-.ic v(outp)=0.55 v(outn)=1.05
+* Channel 1 is the SHA, channels 2 to 4 hold the opposite value
+xsha core_p core_n hold_p hold_n vcm ibias p1p p1pb p1 p1b p2 p2b vdd 0 sha
+Vother_p other_p 0 {0.8 - 0.25*level}
+Vother_n other_n 0 {0.8 + 0.25*level}
+xmux hold_p hold_n other_p other_n other_p other_n other_p other_n
++ en1 en1b en2 en2b en3 en3b en4 en4b outp outn vdd 0 outmux
+
+* phase lines of the other three SHAs and the wires, as in the top netlist
+Cp1p p1p 0 0.25p
+Cp1pb p1pb 0 0.25p
+Cp1 p1 0 0.25p
+Cp1b p1b 0 0.25p
+Cp2 p2 0 0.25p
+Cp2b p2b 0 0.25p
+Cwire_hold_p hold_p 0 15f
+Cwire_hold_n hold_n 0 15f
+Cwire_outp outp 0 50f
+Cwire_outn outn 0 50f
+
+* converter load, left at the opposite value by the previous slot
+xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+.ic v(outp)={0.8 - 0.25*level} v(outn)={0.8 + 0.25*level}
 
 * second mux for the on-resistance, channel 1 closed
 Vtest test 0 0.8
 Itestp testp 0 1u
 Itestn testn 0 1u
+Von on 0 {vdd}
 xron test test 0.8 0.8 0.8 0.8 0.8 0.8 on 0 0 on 0 on 0 on testp testn vdd 0 outmux
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(s1p) v(s1n) v(test) v(testp) v(testn) v(en1)
+save vdd outp outn hold_p hold_n en1 test testp testn
 
 * on-resistance over the signal range
 dc Vtest 0.55 1.05 0.01
@@ -57,23 +74,38 @@ if vecmax(ron_n) > ron_max_ohm
 end
 echo "ron_max_ohm = $&ron_max_ohm"
 
-* charge at the read instant, 2 ns after en1 falls
-tran 20p 110n
-let edge = -1
-let read = -1e30
-let half_supply = v(vdd)[0] / 2
-meas tran edge when v(en1)=$&half_supply fall=1
-if edge > 0
-  let read_time = edge + 2n
+* Charge at the read is the load's step from 1 ns before en1 falls to 2 ns after,
+* at full scale and half scale of both signs. A failed measure stops the bench.
+set worst = -1
+foreach level 1 0.5 -0.5 -1
+  alterparam level = $level
+  reset
+  tran 0.1n 260n
+  let edge = -1
+  let half_supply = v(vdd)[0] / 2
+  meas tran edge when v(en1)=$&half_supply fall=1 td=200n
+  if edge < 0
+    echo en1 never fell at level $level
+    quit 1
+  end
   let difference = v(outp) - v(outn)
-  meas tran read find difference at=$&read_time
+  let before = -1e30
+  let after = -1e30
+  let t_before = edge - 1n
+  let t_after = edge + 2n
+  meas tran before find difference at=$&t_before
+  meas tran after find difference at=$&t_after
+  if after < -1e29
+    echo the read measure failed at level $level
+    quit 1
+  end
+  let step_mv = (after - before) * 1000
+  echo charge step at level $level: $&step_mv mV
+  let size_mv = abs(step_mv)
+  if size_mv > $worst
+    set worst = "$&size_mv"
+  end
 end
-let expected = v(s1p) - v(s1n)
-if read > -1e29
-  let charge_mv = abs(read - expected[0]) * 1000
-  echo "charge_mv = $&charge_mv"
-else
-  echo "read measure failed, no charge figure"
-end
+echo charge_mv = $worst
 .endc
 .end
