@@ -27,7 +27,7 @@ frame: build
 
 check: test signoff
 
-test: python
+test: python netlists
 	python3 -m pytest -q tests
 
 signoff: build
