@@ -101,11 +101,26 @@ set array_y0 77.0
 # unit pitch leaves two bottom-plate tracks in every column gap
 set array_pitch_x 26.0
 set array_pitch_y 23.0
-set ota_x 178.0
-set ota_y 72.0
 set sum_n_x 158.0
 set sum_p_x 162.0
 lassign $ota_size ota_width ota_height
+
+# the nearest edge of the OTA cell
+proc pin_edge {x y} {
+    lassign $::ota_size width height
+    set distance [dict create left $x right [expr {$width - $x}] bottom $y top [expr {$height - $y}]]
+    return [lindex [lsort -real -stride 2 -index 1 $distance] 0]
+}
+
+foreach edge {left right bottom top} {
+    set pins_on($edge) 0
+}
+foreach name [array names ota_pin] {
+    incr pins_on([pin_edge {*}[lrange $ota_pin($name) 0 1]])
+}
+# room for one lane per pin between the sum verticals and the OTA
+set ota_x [expr {$sum_p_x + 5.0 + 3.0 * $pins_on(left)}]
+set ota_y 72.0
 
 foreach name $phases {
     set phase_line($name) [expr {$phase_y0 + $phase_pitch * [lsearch $phases $name]}]
@@ -211,42 +226,37 @@ for {set col 1} {$col <= 4} {incr col} {
     m4_to_bus $bottom_net($unit_side(2,$col)) [expr {$x + $track_outer}] $jog_high
 }
 
-# top plates on metal5 over the array: sum_p joined on the left, sum_n on the right
+# top plates on metal5 in the row gaps, each line over its own units and the dummies only:
+# sum_n in the middle gap, sum_p in the outer gaps joined over the left dummy column
 set y_low [expr {$array_y0 + $array_pitch_y}]
 set y_high [expr {$array_y0 + 2 * $array_pitch_y}]
-set sum_line(2,P) [expr {$y_high + 4.5}]
-set sum_line(2,N) [expr {$y_high - 4.5}]
-set sum_line(1,N) [expr {$y_low + 4.5}]
-set sum_line(1,P) [expr {$y_low - 4.5}]
-set x_first [expr {$array_x0}]
-set x_last [expr {$array_x0 + 5 * $array_pitch_x}]
+set gap_y(bottom) [expr {$y_low - $array_pitch_y / 2.0}]
+set gap_y(middle) [expr {$y_low + $array_pitch_y / 2.0}]
+set gap_y(top) [expr {$y_high + $array_pitch_y / 2.0}]
 set plate_center [expr {($top_x0 + $top_x1) / 2.0}]
-foreach row {1 2} {
-    foreach side {P N} {
-        set xs {}
-        for {set col 1} {$col <= 4} {incr col} {
-            if {$unit_side($row,$col) eq $side} {
-                set x [expr {$array_x0 + $array_pitch_x * $col + $plate_center}]
-                stack $x $sum_line($row,$side) metal4 metal5
-                lappend xs $x
-            }
-        }
-        if {$side eq "P"} {
-            set x_end [expr {$row == 2 ? $sum_p_x : [lindex $xs end]}]
-            hwire metal5 $sum_line($row,$side) $x_first $x_end 1.6
-        } else {
-            hwire metal5 $sum_line($row,$side) [lindex $xs 0] $x_last 1.6
+set x_first $array_x0
+foreach {net row gap} {sum_p 2 top sum_p 1 bottom sum_n 2 middle sum_n 1 middle} {
+    set side [expr {$net eq "sum_p" ? "P" : "N"}]
+    set y_unit [expr {$array_y0 + $array_pitch_y * $row}]
+    set toward [expr {$gap_y($gap) > $y_unit ? 1 : -1}]
+    set y_via [expr {$y_unit + $toward * ($top_y - 1.0)}]
+    for {set col 1} {$col <= 4} {incr col} {
+        if {$unit_side($row,$col) eq $side} {
+            set x [expr {$array_x0 + $array_pitch_x * $col + $plate_center}]
+            stack $x $y_via metal4 metal5
+            vwire metal5 $x $y_via $gap_y($gap) 1.6
+            lappend line_x($gap) $x
         }
     }
 }
-vwire metal5 $x_first $sum_line(1,P) $sum_line(2,P) 1.6
-vwire metal5 $x_last $sum_line(1,N) $sum_line(2,N) 1.6
-set sum_n_y [expr {($y_low + $y_high) / 2.0}]
-hwire metal5 $sum_n_y $x_last $sum_n_x 1.6
-stack $sum_n_x $sum_n_y metal4 metal5
-stack $sum_p_x $sum_line(2,P) metal4 metal5
-set sum_top(sum_n) $sum_n_y
-set sum_top(sum_p) $sum_line(2,P)
+hwire metal5 $gap_y(top) $x_first $sum_p_x 1.6
+hwire metal5 $gap_y(bottom) $x_first [tcl::mathfunc::max {*}$line_x(bottom)] 1.6
+vwire metal5 $x_first $gap_y(bottom) $gap_y(top) 1.6
+hwire metal5 $gap_y(middle) [tcl::mathfunc::min {*}$line_x(middle)] $sum_n_x 1.6
+stack $sum_n_x $gap_y(middle) metal4 metal5
+stack $sum_p_x $gap_y(top) metal4 metal5
+set sum_top(sum_n) $gap_y(middle)
+set sum_top(sum_p) $gap_y(top)
 set sum_x(sum_n) $sum_n_x
 set sum_x(sum_p) $sum_p_x
 
@@ -327,17 +337,9 @@ foreach name {outp outn cmctl cmref ibias vdd vss} {
     set ota_net($name) $name
 }
 
-proc pin_edge {x y} {
-    lassign $::ota_size width height
-    if {$x <= 0.01} {return left}
-    if {$x >= $width - 0.01} {return right}
-    if {$y <= 0.01} {return bottom}
-    return top
+foreach edge {left right top} {
+    set lane_count($edge) 0
 }
-
-set lane_count(left) 0
-set lane_count(right) 0
-set lane_count(top) 0
 set ota_right [expr {$ota_x + $ota_width}]
 set ota_top [expr {$ota_y + $ota_height}]
 
@@ -372,13 +374,13 @@ foreach name {inp inn outp outn cmctl cmref ibias vdd vss} {
 
     switch $edge {
         left {
-            set lane [expr {$ota_x - 2.0 - 1.6 * $lane_count(left)}]
+            set lane [expr {$ota_x - 2.0 - 3.0 * $lane_count(left)}]
             incr lane_count(left)
             hwire $stub $y $x $lane $width
             set lane_top $y
         }
         right {
-            set lane [expr {$ota_right + 2.0 + 1.6 * $lane_count(right)}]
+            set lane [expr {$ota_right + 2.0 + 3.0 * $lane_count(right)}]
             incr lane_count(right)
             hwire $stub $y $x $lane $width
             set lane_top $y
@@ -390,7 +392,7 @@ foreach name {inp inn outp outn cmctl cmref ibias vdd vss} {
         }
         top {
             set lane_top [expr {$ota_top + 1.2 + 1.6 * $lane_count(top)}]
-            set lane [expr {$ota_right + 12.0 + 3.0 * $lane_count(top)}]
+            set lane [expr {$ota_right + 2.0 + 3.0 * ($pins_on(right) + $lane_count(top))}]
             incr lane_count(top)
             vwire $stub $x $y $lane_top $width
             hwire $stub $lane_top $x $lane $width
@@ -414,7 +416,7 @@ foreach net {sum_n sum_p} {
 
 # CMFB capacitors and Co beside the OTA
 
-set caps_x [expr {$ota_right + 20.0 + 3.0 * $lane_count(top)}]
+set caps_x [expr {$ota_right + 8.0 + 3.0 * ($pins_on(right) + $pins_on(top))}]
 set caps_y [expr {$ota_y + 30.0}]
 set cmfb 12.0 ;# CMFB sense caps
 set co 24.0   ;# Co halves
