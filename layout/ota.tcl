@@ -8,9 +8,6 @@
 # select implants of two rings come closer than their 0.38 um spacing.
 set ota_gap 1.0
 
-# Wire width on met2 tracks and met1 channel tracks
-set ota_wire 0.4
-
 # Geometry of a generator cell
 
 proc ota_device {name model w l nf x y args} {
@@ -250,6 +247,7 @@ proc ota_draw {} {
     set right_cmref [expr {$centre + 33.3}]
     set riser_p [expr {$centre - 23.0}]
     set riser_n [expr {$centre + 23.0}]
+    set vss_replica [expr {$centre + 22.0}]
     set out_p [expr {$centre - 0.6}]
     set out_n [expr {$centre + 0.6}]
 
@@ -301,6 +299,8 @@ proc ota_draw {} {
     ota_strap tail $y {1 3 5 7 9 11} [ota_left tail] [ota_right tail]
     ota_ring_via tail left $y
     ota_ring_via tail right $y
+    ota_rect metal1 [expr {[ota_left tail] - 0.115}] [expr {[ota_bottom tail] + 0.5}] \
+        [expr {[ota_left tail] + 0.115}] $bottom_ring
     set vbpc_tail [ota_track tail 5.0]
     ota_strap tail $vbpc_tail {0} $left_vbpc
     set vbn_tail [ota_bar tail top 1 12]
@@ -324,6 +324,12 @@ proc ota_draw {} {
     ota_hwire metal2 [ota_gate replica_casc 1] $right_vbnc $vbnc_replica
     ota_diode casc_diode 0 1 bottom
     ota_ring_tie casc_diode 1 right
+    set y [ota_track replica_sink 0.3]
+    ota_ring_via replica_sink right $y
+    ota_ring_via casc_diode right $y
+    ota_via $vss_replica $y
+    ota_hwire metal2 [ota_right replica_sink] $vss_replica $y
+    ota_vwire metal1 $vss_replica $bottom_ring [expr {$y + 0.2}]
     set vbnc_diode [ota_gate_vias casc_diode top {1}]
     ota_hwire metal2 [ota_gate casc_diode 1] $right_vbnc $vbnc_diode
 
@@ -422,11 +428,16 @@ proc ota_draw {} {
     set y [ota_bar replica_pcasc bottom 1 2]
     ota_vwire metal1 [ota_col replica_pcasc 1] $vbpc_row [expr {$y + 0.115}] 0.3
 
+    ota_rect metal1 [expr {[ota_right replica_pcasc] - 0.115}] [expr {[ota_top replica_pcasc] - 0.5}] \
+        [expr {[ota_right replica_pcasc] + 0.115}] $top_ring
+
     # M19 diode, its gate dropped to M13's bar
     ota_ring_tie pcasc_diode 1 right
     ota_diode pcasc_diode 0 1 bottom
     set y [ota_pad_bottom pcasc_diode]
     ota_vwire metal1 [ota_gate pcasc_diode 1] $vbpc_row [expr {$y + 0.115}] 0.3
+    ota_rect metal1 [expr {[ota_left pcasc_diode] - 0.115}] [expr {[ota_top pcasc_diode] - 0.5}] \
+        [expr {[ota_left pcasc_diode] + 0.115}] $top_ring
 
     # Channel tracks
     ota_via $left_fold $fold_p_pair
