@@ -319,7 +319,7 @@ place_switch MT1N 150 4 0.15 p1p sum_p vcm
 place_switch MT1P 154 8 0.35 p1pb sum_p vcm
 place_switch MT2N 164 4 0.15 p1p sum_n vcm
 place_switch MT2P 168 8 0.35 p1pb sum_n vcm
-set x [expr {$ota_x + 10}]
+set x [expr {$ota_x + $ota_width - 24.0}]
 place_switch MR1N $x 5 0.15 p1 outp vcm
 place_switch MR1P [expr {$x + 4}] 10 0.35 p1b outp vcm
 place_switch MR2N [expr {$x + 10}] 5 0.15 p1 outn vcm
