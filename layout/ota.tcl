@@ -4,11 +4,17 @@
 # met2 horizontally across the devices and on met1 vertically in the channels
 # beside them, so nothing above met2 is used.
 
-# Gap between neighbouring guard rings, centre to centre. Below 0.8 um the
-# select implants of two rings come closer than their 0.38 um spacing.
-set ota_gap 1.0
+# Gap between neighbouring guard rings, centre to centre. Rings are never
+# shared, because the contacts of two rings of unequal length do not line up
+# on a common edge. 0.6 um leaves 0.43 um between the taps.
+set ota_gap 0.6
 
 # Geometry of a generator cell
+
+# Width of a generator cell between its guard ring centres
+proc ota_span {l nf} {
+    return [expr {$nf * ($l + 0.29) + 1.14}]
+}
 
 proc ota_device {name model w l nf x y args} {
     global ota_dev
@@ -18,7 +24,7 @@ proc ota_device {name model w l nf x y args} {
     set pitch [expr {$l + 0.29}]
     if {[string match *pfet* $model]} {set poly 0.32} else {set poly 0.275}
     set ota_dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
-        poly $poly width [expr {$nf * $pitch + 1.14}] \
+        poly $poly width [ota_span $l $nf] \
         height [expr {$w + 1.02 + 2 * $poly}]]
 }
 
@@ -156,6 +162,13 @@ proc ota_diode {name k finger pad} {
     ota_hwire metal1 $x [ota_gate $name $finger] $y 0.23
 }
 
+# Vertical met1 track through vias at the listed heights
+proc ota_channel {x heights} {
+    foreach y $heights {ota_via $x $y}
+    ota_vwire metal1 $x [expr {[tcl::mathfunc::min {*}$heights] - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
+}
+
 # Port label on a small square of metal at the cell edge
 proc ota_port {name layer x y} {
     global ota_pin
@@ -177,86 +190,93 @@ proc ota_draw {} {
     delete
     erase *
 
-    # Floorplan: nmos rows from the bottom, pmos rows from the top, mirror
-    # axis at x = centre
-    set centre 36.5
-    set width 71.0
+    # Floorplan
+
+    # NMOS rows stand on the vss strap and PMOS rows hang from the vdd strap.
+    # The cascode pairs are mirrored about x = centre with room between them
+    # for the two output tracks. Five channel tracks run up the left side of
+    # the widest row and three up the right side.
+    set pitch 0.9
+    set half_row [expr {1.5 + $gap + 2 * [ota_span 1 10]}]
+    set centre [expr {$half_row + 6 * $pitch}]
+    set width [expr {$centre + $half_row + 4 * $pitch}]
     set bottom_ring 2.3
 
-    # Fingers are W/nf of the schematic. Dummies and edge fingers are noted.
+    # Finger widths are the schematic's W/nf
 
     # CMFB sinks M10 (A) and M11 (B), ABBAABBA, a dummy at each end
-    ota_device sink nfet_01v8 2 2 18 [expr {$centre - (18 * 2.29 + 1.14) / 2}] $bottom_ring
+    ota_device sink nfet_01v8 2 2 18 [expr {$centre - [ota_span 2 18] / 2}] $bottom_ring
 
-    set row2 [expr {[ota_top sink] + $gap}]
+    set row [expr {[ota_top sink] + $gap}]
 
     # Input pair M1 (A) and M2 (B), ABBA, a dummy at each end
-    ota_device pair nfet_01v8_lvt 10 0.5 10 [expr {$centre - (10 * 0.79 + 1.14) / 2}] $row2
+    ota_device pair nfet_01v8_lvt 10 0.5 10 [expr {$centre - [ota_span 0.5 10] / 2}] $row
 
-    # Tail M3 with the bias diode M15 and M18 as its edge fingers
-    ota_device tail nfet_01v8 8 1 12 [expr {[ota_left pair] - $gap - (12 * 1.29 + 1.14)}] $row2
+    # Tail M3 with M18 and the diode M15 as its edge fingers
+    ota_device tail nfet_01v8 8 1 12 [expr {[ota_left pair] - $gap - [ota_span 1 12]}] $row
 
-    # Replica of the output branch for cmref
-    ota_device replica_casc nfet_01v8 4 0.5 1 [expr {[ota_right pair] + $gap}] $row2
-    ota_device replica_sink nfet_01v8 1.6 2 2 [expr {[ota_right replica_casc] + $gap}] $row2
-    ota_device casc_diode nfet_01v8 1 3 1 [expr {[ota_right replica_sink] + $gap}] $row2
+    # cmref replica M22 and M23, and the cascode bias diode M17
+    ota_device replica_casc nfet_01v8 4 0.5 1 [expr {[ota_right pair] + $gap}] $row
+    ota_device replica_sink nfet_01v8 1.6 2 2 [expr {[ota_right replica_casc] + $gap}] $row
+    ota_device casc_diode nfet_01v8 1 3 1 [expr {[ota_right replica_sink] + $gap}] $row
 
-    set row3 [expr {[ota_top pair] + $gap}]
+    set row [expr {[ota_top pair] + $gap}]
 
-    # NMOS cascodes M8 and M9, mirrored about the centre
-    ota_device casc_p nfet_01v8 4 0.5 5 [expr {$centre - 1.5 - (5 * 0.79 + 1.14)}] $row3
-    ota_device casc_n nfet_01v8 4 0.5 5 [expr {$centre + 1.5}] $row3
+    # NMOS cascodes M8 and M9
+    ota_device casc_p nfet_01v8 4 0.5 5 [expr {$centre - 1.5 - [ota_span 0.5 5]}] $row
+    ota_device casc_n nfet_01v8 4 0.5 5 [expr {$centre + 1.5}] $row
 
-    # Outputs leave between the nmos and pmos rows
-    set row4 [expr {[ota_top casc_p] + 3.0}]
+    # Two output tracks leave between the nmos and pmos rows
+    set row [expr {[ota_top casc_p] + 3.0}]
 
-    # PMOS cascodes M6 and M7 mirrored, M13 split in two halves beside them
-    ota_device pcasc_p pfet_01v8_lvt 8 1 10 [expr {$centre - 1.5 - (10 * 1.29 + 1.14)}] $row4
-    ota_device pcasc_n pfet_01v8_lvt 8 1 10 [expr {$centre + 1.5}] $row4
-    ota_device ref_casc_a pfet_01v8_lvt 8 1 10 [expr {[ota_left pcasc_p] - $gap - (10 * 1.29 + 1.14)}] $row4
-    ota_device ref_casc_b pfet_01v8_lvt 8 1 10 [expr {[ota_right pcasc_n] + $gap}] $row4
+    # PMOS cascodes M6 and M7, with M13 split in two halves outside them
+    ota_device pcasc_p pfet_01v8_lvt 8 1 10 [expr {$centre - 1.5 - [ota_span 1 10]}] $row
+    ota_device pcasc_n pfet_01v8_lvt 8 1 10 [expr {$centre + 1.5}] $row
+    ota_device ref_casc_a pfet_01v8_lvt 8 1 10 [expr {[ota_left pcasc_p] - $gap - [ota_span 1 10]}] $row
+    ota_device ref_casc_b pfet_01v8_lvt 8 1 10 [expr {[ota_right pcasc_n] + $gap}] $row
 
-    set row5 [expr {[ota_top pcasc_p] + $gap}]
+    set row [expr {[ota_top pcasc_p] + $gap}]
 
-    # Fold sources M4 (A), M5 (B) and reference M12 (C) interdigitated, with
-    # the single-finger mirrors M14 and M16 as edge fingers
-    ota_device fold pfet_01v8 10 1 32 [expr {$centre - (32 * 1.29 + 1.14) / 2}] $row5
-    ota_device replica_fold pfet_01v8 10 1 1 [expr {[ota_right fold] + $gap}] $row5
-    ota_device replica_pcasc pfet_01v8_lvt 8 1 2 [expr {[ota_right replica_fold] + $gap}] $row5
-    ota_device pcasc_diode pfet_01v8_lvt 1.3 1 1 [expr {[ota_left fold] - $gap - 2.43}] $row5
+    # Fold sources M4 (A) and M5 (B) interdigitated, their reference M12 (C)
+    # on both sides, the single-finger mirrors M14 and M16 as edge fingers
+    ota_device fold pfet_01v8 10 1 32 [expr {$centre - [ota_span 1 32] / 2}] $row
+    ota_device replica_fold pfet_01v8 10 1 1 [expr {[ota_right fold] + $gap}] $row
+    ota_device replica_pcasc pfet_01v8_lvt 8 1 2 [expr {[ota_right replica_fold] + $gap}] $row
+    ota_device pcasc_diode pfet_01v8_lvt 1.3 1 1 [expr {[ota_left fold] - $gap - [ota_span 1 1]}] $row
 
     set top_ring [ota_top fold]
     set height [expr {$top_ring + 2.4}]
 
-    # Supplies and the common n-well
+    # Supply straps and one n-well over every pmos device
 
     ota_rect metal1 0 0 $width [expr {$bottom_ring + 0.115}]
     ota_rect metal1 0 [expr {$top_ring - 0.115}] $width $height
-    ota_rect nwell [expr {[ota_left ref_casc_a] - 0.265}] [expr {$row4 - 0.265}] \
+    ota_rect nwell [expr {[ota_left ref_casc_a] - 0.265}] [expr {[ota_bottom ref_casc_a] - 0.265}] \
         [expr {[ota_right ref_casc_b] + 0.265}] [expr {$top_ring + 0.265}]
 
-    # Channel tracks: fold_p, vbpc, vbn, ref_casc, ibias on the left;
-    # fold_n, vbnc, cmref on the right; the sink risers beside the nmos rows
-    set left_fold [expr {$centre - 31.5}]
-    set left_vbpc [expr {$centre - 32.4}]
-    set left_vbn [expr {$centre - 33.3}]
-    set left_ref [expr {$centre - 34.2}]
-    set left_ibias [expr {$centre - 35.1}]
-    set right_fold [expr {$centre + 31.5}]
-    set right_vbnc [expr {$centre + 32.4}]
-    set right_cmref [expr {$centre + 33.3}]
-    set riser_p [expr {$centre - 23.0}]
-    set riser_n [expr {$centre + 23.0}]
-    set vss_replica [expr {$centre + 22.0}]
+    # Channel tracks beside the rows, risers beside the sinks
+
+    set left_fold [expr {[ota_left ref_casc_a] - $pitch}]
+    set left_vbpc [expr {$left_fold - $pitch}]
+    set left_vbn [expr {$left_fold - 2 * $pitch}]
+    set left_ref [expr {$left_fold - 3 * $pitch}]
+    set left_ibias [expr {$left_fold - 4 * $pitch}]
+    set right_fold [expr {[ota_right ref_casc_b] + $pitch}]
+    set right_vbnc [expr {$right_fold + $pitch}]
+    set right_cmref [expr {$right_fold + 2 * $pitch}]
+    set riser_p [expr {[ota_left sink] - 1.5}]
+    set riser_n [expr {[ota_right sink] + 1.5}]
+    set vss_replica [expr {[ota_right sink] + 0.7}]
     set out_p [expr {$centre - 0.6}]
     set out_n [expr {$centre + 0.6}]
 
-    # Sinks: sources and dummies to vss, drains to the risers, gates to cmctl
+    # Sinks: sources and dummies to vss, drains out to the risers, gates
+    # to cmctl
     set units {A B B A A B B A}
-    set drains_a {}
-    set drains_b {}
+    set columns(A) {}
+    set columns(B) {}
     for {set u 0} {$u < 8} {incr u} {
-        if {[lindex $units $u] eq "A"} {lappend drains_a [expr {2 + 2 * $u}]} else {lappend drains_b [expr {2 + 2 * $u}]}
+        lappend columns([lindex $units $u]) [expr {2 + 2 * $u}]
     }
     set sources {0 18}
     for {set k 1} {$k < 18} {incr k 2} {lappend sources $k}
@@ -265,11 +285,9 @@ proc ota_draw {} {
     ota_ring_via sink left $y
     ota_ring_via sink right $y
     set sink_p_low [ota_track sink 1.0]
-    ota_strap sink $sink_p_low $drains_a $riser_p
+    ota_strap sink $sink_p_low $columns(A) $riser_p
     set sink_n_low [ota_track sink 1.7]
-    ota_strap sink $sink_n_low $drains_b {} $riser_n
-    ota_via $riser_p $sink_p_low
-    ota_via $riser_n $sink_n_low
+    ota_strap sink $sink_n_low $columns(B) {} $riser_n
     set y [ota_bar sink bottom 2 17]
     ota_gate_vias sink bottom {2 5 9 13 17}
     ota_hwire metal2 [ota_gate sink 2] $width $y
@@ -277,7 +295,9 @@ proc ota_draw {} {
     ota_dummy_tie sink 1 left top
     ota_dummy_tie sink 18 right top
 
-    # Input pair: tail on every source and both outer columns
+    # Input pair: the tail takes every source and both outer columns. Each
+    # dummy gate is tied to its own tail column, because LVS drops a dummy
+    # only when all three terminals share a net.
     set tail_y [ota_track pair 1.0]
     ota_strap pair $tail_y {0 1 3 5 7 9 10}
     ota_strap tail $tail_y {2 4 6 8 10} {} [ota_col pair 0]
@@ -294,7 +314,7 @@ proc ota_draw {} {
     ota_diode pair 0 1 bottom
     ota_diode pair 10 10 bottom
 
-    # Tail row: M18 drain c0 (vbpc), sources to vss, M15 diode at c12 (vbn)
+    # Tail: M18 drain at c0 (vbpc), sources to vss, M15 diode at c12 (vbn)
     set y [ota_track tail 3.0]
     ota_strap tail $y {1 3 5 7 9 11} [ota_left tail] [ota_right tail]
     ota_ring_via tail left $y
@@ -308,7 +328,7 @@ proc ota_draw {} {
     ota_gate_vias tail top {1 4 8 12}
     ota_hwire metal2 $left_vbn [ota_gate tail 12] $vbn_tail
 
-    # Replica branch: M22 (cmref over replica_sink), M23, M17 diode
+    # Replica branch and M17
     set y [ota_track replica_casc 1.0]
     ota_via [ota_col replica_casc 1] $y
     ota_via [ota_col replica_sink 1] $y
@@ -324,59 +344,48 @@ proc ota_draw {} {
     ota_hwire metal2 [ota_gate replica_casc 1] $right_vbnc $vbnc_replica
     ota_diode casc_diode 0 1 bottom
     ota_ring_tie casc_diode 1 right
+    set vbnc_diode [ota_gate_vias casc_diode top {1}]
+    ota_hwire metal2 [ota_gate casc_diode 1] $right_vbnc $vbnc_diode
     set y [ota_track replica_sink 0.3]
     ota_ring_via replica_sink right $y
     ota_ring_via casc_diode right $y
-    ota_via $vss_replica $y
     ota_hwire metal2 [ota_right replica_sink] $vss_replica $y
-    ota_vwire metal1 $vss_replica $bottom_ring [expr {$y + 0.2}]
-    set vbnc_diode [ota_gate_vias casc_diode top {1}]
-    ota_hwire metal2 [ota_gate casc_diode 1] $right_vbnc $vbnc_diode
+    ota_channel $vss_replica [list $bottom_ring $y]
 
-    # NMOS cascodes, mirrored: sink side outward, output side inward
-    set y [ota_track casc_p 1.0]
-    ota_strap casc_p $y {0 2 4} $riser_p
-    ota_via $riser_p $y
-    ota_vwire metal1 $riser_p [expr {$sink_p_low - 0.2}] [expr {$y + 0.2}]
-    set y [ota_track casc_n 1.0]
-    ota_strap casc_n $y {1 3 5} {} $riser_n
-    ota_via $riser_n $y
-    ota_vwire metal1 $riser_n [expr {$sink_n_low - 0.2}] [expr {$y + 0.2}]
-    set out_p_low [ota_track casc_p 3.0]
-    ota_strap casc_p $out_p_low {1 3 5} {} $out_p
-    ota_via $out_p $out_p_low
-    set out_n_low [ota_track casc_n 3.0]
-    ota_strap casc_n $out_n_low {0 2 4} $out_n
-    ota_via $out_n $out_n_low
+    # NMOS cascodes: sink side outward, output side inward
+    set sink_high [ota_track casc_p 1.0]
+    ota_strap casc_p $sink_high {0 2 4} $riser_p
+    ota_strap casc_n $sink_high {1 3 5} {} $riser_n
+    ota_channel $riser_p [list $sink_p_low $sink_high]
+    ota_channel $riser_n [list $sink_n_low $sink_high]
+    set out_low [ota_track casc_p 3.0]
+    ota_strap casc_p $out_low {1 3 5} {} $out_p
+    ota_strap casc_n $out_low {0 2 4} $out_n
     ota_bar casc_p bottom 1 5
     ota_bar casc_n bottom 1 5
     ota_gate_vias casc_p bottom {1 3 5}
     set vbnc_casc [ota_gate_vias casc_n bottom {1 3 5}]
     ota_hwire metal2 [ota_gate casc_p 1] $right_vbnc $vbnc_casc
 
-    # Outputs to the right edge, between the nmos and pmos rows
+    # PMOS cascodes: fold side outward, output side inward
+    set fold_casc [ota_track pcasc_p 1.0]
+    ota_strap pcasc_p $fold_casc {0 2 4 6 8 10} $left_fold
+    ota_strap pcasc_n $fold_casc {0 2 4 6 8 10} {} $right_fold
+    set out_high [ota_track pcasc_p 3.0]
+    ota_strap pcasc_p $out_high {1 3 5 7 9} {} $out_p
+    ota_strap pcasc_n $out_high {1 3 5 7 9} $out_n
+
+    # Outputs: mirrored tracks down the centre, then out to the right edge
     set out_p_port [expr {[ota_top casc_p] + 1.0}]
     set out_n_port [expr {[ota_top casc_p] + 2.0}]
-    ota_via $out_p $out_p_port
+    ota_channel $out_p [list $out_low $out_p_port $out_high]
+    ota_channel $out_n [list $out_low $out_n_port $out_high]
     ota_hwire metal2 $out_p $width $out_p_port
     ota_port outp metal2 [expr {$width - 0.15}] $out_p_port
-    ota_via $out_n $out_n_port
     ota_hwire metal2 $out_n $width $out_n_port
     ota_port outn metal2 [expr {$width - 0.15}] $out_n_port
 
-    # PMOS cascodes: fold side outward, output side to the centre tracks
-    set fold_p_casc [ota_track pcasc_p 1.0]
-    ota_strap pcasc_p $fold_p_casc {0 2 4 6 8 10} $left_fold
-    ota_strap pcasc_n $fold_p_casc {0 2 4 6 8 10} {} $right_fold
-    set out_p_high [ota_track pcasc_p 3.0]
-    ota_strap pcasc_p $out_p_high {1 3 5 7 9} {} $out_p
-    ota_via $out_p $out_p_high
-    ota_strap pcasc_n $out_p_high {1 3 5 7 9} $out_n
-    ota_via $out_n $out_p_high
-    ota_vwire metal1 $out_p [expr {$out_p_low - 0.2}] [expr {$out_p_high + 0.2}]
-    ota_vwire metal1 $out_n [expr {$out_n_low - 0.2}] [expr {$out_p_high + 0.2}]
-
-    # M13 halves: sources to ref_casc, drains to ibias, all gates to vbpc
+    # M13 halves: sources to ref_casc, drains to ibias, gates to vbpc
     set ref_low [ota_track ref_casc_a 5.0]
     ota_strap ref_casc_a $ref_low {0 2 4 6 8 10} $left_ref
     ota_strap ref_casc_b $ref_low {0 2 4 6 8 10} [ota_col ref_casc_a 10]
@@ -389,7 +398,8 @@ proc ota_draw {} {
     }
     ota_hwire metal2 $left_vbpc [ota_gate ref_casc_b 10] $vbpc_row
 
-    # Fold row: A and B drains to the folds, C to ref_casc, odd columns vdd
+    # Fold row: A and B drains to the folds, C to ref_casc, odd columns to
+    # vdd, M14 drain at c0 (vbn), M16 drain at c32 (vbnc)
     set units {C C A B B A A B B A A B C C C}
     set columns(A) {}
     set columns(B) {}
@@ -409,17 +419,16 @@ proc ota_draw {} {
     ota_strap fold $y $sources [ota_left fold] [ota_right fold]
     ota_ring_via fold left $y
     ota_ring_via fold right $y
-    set vbn_high [ota_track fold 9.0]
-    ota_strap fold $vbn_high {0} $left_vbn
-    set vbnc_high $vbn_high
-    ota_strap fold $vbnc_high {32} {} $right_vbnc
+    set bias_high [ota_track fold 9.0]
+    ota_strap fold $bias_high {0} $left_vbn
+    ota_strap fold $bias_high {32} {} $right_vbnc
     set ibias_high [ota_bar fold top 1 32]
     ota_gate_vias fold top {1 8 16 24 32}
     ota_gate_vias replica_fold top {1}
     ota_hwire metal2 0 [ota_gate replica_fold 1] $ibias_high
     ota_port ibias metal2 0.15 $ibias_high
 
-    # Replica fold M20 and cascode M21, M21 gates dropped to M13's bar
+    # M20 and M21, the M21 gates dropped to the M13 gate bar
     ota_ring_tie replica_fold 0 left
     set y [ota_track replica_fold 7.0]
     ota_via [ota_col replica_fold 1] $y
@@ -427,11 +436,10 @@ proc ota_draw {} {
     ota_strap replica_pcasc $ref_high {1} {} $right_cmref
     set y [ota_bar replica_pcasc bottom 1 2]
     ota_vwire metal1 [ota_col replica_pcasc 1] $vbpc_row [expr {$y + 0.115}] 0.3
-
     ota_rect metal1 [expr {[ota_right replica_pcasc] - 0.115}] [expr {[ota_top replica_pcasc] - 0.5}] \
         [expr {[ota_right replica_pcasc] + 0.115}] $top_ring
 
-    # M19 diode, its gate dropped to M13's bar
+    # M19 diode, its gate dropped to the M13 gate bar
     ota_ring_tie pcasc_diode 1 right
     ota_diode pcasc_diode 0 1 bottom
     set y [ota_pad_bottom pcasc_diode]
@@ -439,35 +447,15 @@ proc ota_draw {} {
     ota_rect metal1 [expr {[ota_left pcasc_diode] - 0.115}] [expr {[ota_top pcasc_diode] - 0.5}] \
         [expr {[ota_left pcasc_diode] + 0.115}] $top_ring
 
-    # Channel tracks
-    ota_via $left_fold $fold_p_pair
-    ota_via $left_fold $fold_p_casc
-    ota_via $left_fold $fold_p_high
-    ota_vwire metal1 $left_fold [expr {$fold_p_pair - 0.2}] [expr {$fold_p_high + 0.2}]
-    ota_via $left_vbpc $vbpc_tail
-    ota_via $left_vbpc $vbpc_row
-    ota_vwire metal1 $left_vbpc [expr {$vbpc_tail - 0.2}] [expr {$vbpc_row + 0.2}]
-    ota_via $left_vbn $vbn_tail
-    ota_via $left_vbn $vbn_high
-    ota_vwire metal1 $left_vbn [expr {$vbn_tail - 0.2}] [expr {$vbn_high + 0.2}]
-    ota_via $left_ref $ref_low
-    ota_via $left_ref $ref_high
-    ota_vwire metal1 $left_ref [expr {$ref_low - 0.2}] [expr {$ref_high + 0.2}]
-    ota_via $left_ibias $ibias_low
-    ota_via $left_ibias $ibias_high
-    ota_vwire metal1 $left_ibias [expr {$ibias_low - 0.2}] [expr {$ibias_high + 0.2}]
-    ota_via $right_fold $fold_n_pair
-    ota_via $right_fold $fold_p_casc
-    ota_via $right_fold $fold_n_high
-    ota_vwire metal1 $right_fold [expr {$fold_n_pair - 0.2}] [expr {$fold_n_high + 0.2}]
-    ota_via $right_vbnc $vbnc_diode
-    ota_via $right_vbnc $vbnc_replica
-    ota_via $right_vbnc $vbnc_casc
-    ota_via $right_vbnc $vbnc_high
-    ota_vwire metal1 $right_vbnc [expr {$vbnc_diode - 0.2}] [expr {$vbnc_high + 0.2}]
-    ota_via $right_cmref $cmref_low
-    ota_via $right_cmref $ref_high
-    ota_vwire metal1 $right_cmref [expr {$cmref_low - 0.2}] [expr {$ref_high + 0.2}]
+    # Channels
+    ota_channel $left_fold [list $fold_p_pair $fold_casc $fold_p_high]
+    ota_channel $left_vbpc [list $vbpc_tail $vbpc_row]
+    ota_channel $left_vbn [list $vbn_tail $bias_high]
+    ota_channel $left_ref [list $ref_low $ref_high]
+    ota_channel $left_ibias [list $ibias_low $ibias_high]
+    ota_channel $right_fold [list $fold_n_pair $fold_casc $fold_n_high]
+    ota_channel $right_vbnc [list $vbnc_diode $vbnc_replica $vbnc_casc $bias_high]
+    ota_channel $right_cmref [list $cmref_low $ref_high]
 
     # Supply ports
     set y [expr {$bottom_ring / 2.0}]
