@@ -97,10 +97,10 @@ set bus_pitch 1.6
 set bus_width 0.5
 set buses {inp inn vcm bottom_p bottom_n outp outn cmref cmctl ibias sum_n sum_p}
 set array_x0 14.0
-set array_y0 77.0
 # unit pitch leaves two bottom-plate tracks in every column gap
 set array_pitch_x 26.0
-set array_pitch_y 23.0
+# row centres: the wider middle gap carries both sum lines
+set row_y {77.0 100.0 125.0 148.0}
 set sum_n_x 158.0
 set sum_p_x 162.0
 lassign $ota_size ota_width ota_height
@@ -167,7 +167,7 @@ set dummies 0
 for {set row 0} {$row < 4} {incr row} {
     for {set col 0} {$col < 6} {incr col} {
         set x [expr {$array_x0 + $array_pitch_x * $col}]
-        set y [expr {$array_y0 + $array_pitch_y * $row}]
+        set y [lindex $row_y $row]
         set side [lindex $pattern $row [expr {$col - 1}]]
         if {$side eq ""} {
             incr dummies
@@ -186,20 +186,21 @@ for {set row 0} {$row < 4} {incr row} {
 for {set col 0} {$col < 5} {incr col} {
     foreach row {0 3} {
         set x [expr {$array_x0 + $array_pitch_x * $col}]
-        set y [expr {$array_y0 + $array_pitch_y * $row}]
+        set y [lindex $row_y $row]
         rect metal3 [expr {$x + $plate_x - 1}] [expr {$y - 3}] [expr {$x + $array_pitch_x - $plate_x + 1}] [expr {$y + 3}]
     }
 }
 for {set row 0} {$row < 3} {incr row} {
     foreach col {0 5} {
         set x [expr {$array_x0 + $array_pitch_x * $col}]
-        set y [expr {$array_y0 + $array_pitch_y * $row}]
-        rect metal3 [expr {$x - 3}] [expr {$y + $plate_y - 1}] [expr {$x + 3}] [expr {$y + $array_pitch_y - $plate_y + 1}]
+        set y [lindex $row_y $row]
+        set y_next [lindex $row_y [expr {$row + 1}]]
+        rect metal3 [expr {$x - 3}] [expr {$y + $plate_y - 1}] [expr {$x + 3}] [expr {$y_next - $plate_y + 1}]
     }
 }
 foreach col {0 5} {
     set x [expr {$array_x0 + $array_pitch_x * $col - 4.0}]
-    set y [expr {$array_y0 - $top_y + 0.5}]
+    set y [expr {[lindex $row_y 0] - $top_y + 0.5}]
     vwire metal4 $x $y $rail_vss_y 2.0
     stack $x $rail_vss_y metal4 metal2 1.0
 }
@@ -212,10 +213,9 @@ set bottom_net(P) bottom_p
 set bottom_net(N) bottom_n
 for {set col 1} {$col <= 4} {incr col} {
     set x [expr {$array_x0 + $array_pitch_x * $col}]
-    set y_low [expr {$array_y0 + $array_pitch_y}]
-    set y_high [expr {$array_y0 + 2 * $array_pitch_y}]
-    set jog_low [expr {$y_low - $array_pitch_y / 2.0}]
-    set jog_high [expr {$y_high - $array_pitch_y / 2.0}]
+    lassign $row_y y_dummy y_low y_high
+    set jog_low [expr {($y_dummy + $y_low) / 2.0}]
+    set jog_high [expr {($y_low + $y_high) / 2.0}]
 
     rect metal4 [expr {$x + $strip_x - 0.24}] [expr {$jog_low - 0.3}] [expr {$x + $strip_x + 0.24}] [expr {$y_low - $strip_y + 0.1}]
     hwire metal4 $jog_low [expr {$x + $strip_x}] [expr {$x + $track_inner}] 0.6
@@ -226,37 +226,41 @@ for {set col 1} {$col <= 4} {incr col} {
     m4_to_bus $bottom_net($unit_side(2,$col)) [expr {$x + $track_outer}] $jog_high
 }
 
-# top plates on metal5 in the row gaps, each line over its own units and the dummies only:
-# sum_n in the middle gap, sum_p in the outer gaps joined over the left dummy column
-set y_low [expr {$array_y0 + $array_pitch_y}]
-set y_high [expr {$array_y0 + 2 * $array_pitch_y}]
-set gap_y(bottom) [expr {$y_low - $array_pitch_y / 2.0}]
-set gap_y(middle) [expr {$y_low + $array_pitch_y / 2.0}]
-set gap_y(top) [expr {$y_high + $array_pitch_y / 2.0}]
+# top plates on metal5 in the row gaps, each line over its own units and the dummies only.
+# sum_p takes the top gap and the lower half of the middle gap, joined over the left dummies,
+# sum_n the bottom gap and the upper half of the middle gap, joined over the right dummies.
+lassign $row_y y_dummy y_low y_high y_top
+set middle [expr {($y_low + $y_high) / 2.0}]
+set line_y(top) [expr {($y_high + $y_top) / 2.0}]
+set line_y(middle_p) [expr {$middle - 1.6}]
+set line_y(middle_n) [expr {$middle + 1.6}]
+set line_y(bottom) [expr {($y_dummy + $y_low) / 2.0}]
 set plate_center [expr {($top_x0 + $top_x1) / 2.0}]
 set x_first $array_x0
-foreach {net row gap} {sum_p 2 top sum_p 1 bottom sum_n 2 middle sum_n 1 middle} {
-    set side [expr {$net eq "sum_p" ? "P" : "N"}]
-    set y_unit [expr {$array_y0 + $array_pitch_y * $row}]
-    set toward [expr {$gap_y($gap) > $y_unit ? 1 : -1}]
+set x_last [expr {$array_x0 + 5 * $array_pitch_x}]
+foreach {side row line} {P 2 top P 1 middle_p N 2 middle_n N 1 bottom} {
+    set y_unit [lindex $row_y $row]
+    set toward [expr {$line_y($line) > $y_unit ? 1 : -1}]
     set y_via [expr {$y_unit + $toward * ($top_y - 1.0)}]
     for {set col 1} {$col <= 4} {incr col} {
         if {$unit_side($row,$col) eq $side} {
             set x [expr {$array_x0 + $array_pitch_x * $col + $plate_center}]
             stack $x $y_via metal4 metal5
-            vwire metal5 $x $y_via $gap_y($gap) 1.6
-            lappend line_x($gap) $x
+            vwire metal5 $x $y_via $line_y($line) 1.6
+            lappend line_x($line) $x
         }
     }
 }
-hwire metal5 $gap_y(top) $x_first $sum_p_x 1.6
-hwire metal5 $gap_y(bottom) $x_first [tcl::mathfunc::max {*}$line_x(bottom)] 1.6
-vwire metal5 $x_first $gap_y(bottom) $gap_y(top) 1.6
-hwire metal5 $gap_y(middle) [tcl::mathfunc::min {*}$line_x(middle)] $sum_n_x 1.6
-stack $sum_n_x $gap_y(middle) metal4 metal5
-stack $sum_p_x $gap_y(top) metal4 metal5
-set sum_top(sum_n) $gap_y(middle)
-set sum_top(sum_p) $gap_y(top)
+hwire metal5 $line_y(top) $x_first $sum_p_x 1.6
+hwire metal5 $line_y(middle_p) $x_first [tcl::mathfunc::max {*}$line_x(middle_p)] 1.6
+vwire metal5 $x_first $line_y(middle_p) $line_y(top) 1.6
+hwire metal5 $line_y(bottom) [tcl::mathfunc::min {*}$line_x(bottom)] $x_last 1.6
+hwire metal5 $line_y(middle_n) [tcl::mathfunc::min {*}$line_x(middle_n)] $sum_n_x 1.6
+vwire metal5 $x_last $line_y(bottom) $line_y(middle_n) 1.6
+stack $sum_n_x $line_y(middle_n) metal4 metal5
+stack $sum_p_x $line_y(top) metal4 metal5
+set sum_top(sum_n) $line_y(middle_n)
+set sum_top(sum_p) $line_y(top)
 set sum_x(sum_n) $sum_n_x
 set sum_x(sum_p) $sum_p_x
 
