@@ -144,7 +144,7 @@ proc m4_to_bus {net x y_top {width 0.6}} {
 # Cs array with its dummy ring
 
 set unit 19.2 ;# 0.75 pF unit
-# the kit's FIXED_BBOX starts 0.93 um left of and 0.2 um below the plate centre's box
+# (x, y) is the generator's origin, which lies w/2 + 0.93 and l/2 + 0.2 inside its FIXED_BBOX corner
 proc cap_at {name w l x y} {
     box [um [expr {$x - $w / 2.0 - 0.93}]] [um [expr {$y - $l / 2.0 - 0.2}]] \
         [um [expr {$x - $w / 2.0 - 0.93}]] [um [expr {$y - $l / 2.0 - 0.2}]]
@@ -207,7 +207,7 @@ foreach col {0 5} {
 
 # bottom plates: each column gap carries the upper unit on the outer track
 # and the lower unit on the inner one
-set track_inner 11.3
+set track_inner 11.3 ;# 0.5 um clear of the unit's own strip
 set track_outer 12.6
 set bottom_net(P) bottom_p
 set bottom_net(N) bottom_n
