@@ -38,8 +38,8 @@ XCSN1 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
 XCSN2 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
 XCSN3 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
 XCSN4 sum_n bottom_n sky130_fd_pr__cap_mim_m3_1 W=19.2 L=19.2 MF=1 m=1
-XCO1 outp outn sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 m=1
-XCO2 outn outp sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1 m=1
+XCO1 outp outn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XCO2 outn outp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 XMT1N sum_p p1p vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT1P sum_p p1pb vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT2N sum_n p1p vcm 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -44,13 +44,13 @@ C {lab_pin.sym} 0 290 0 1 {name=l14 lab=bottom_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=CSN4 model=cap_mim_m3_1 W=19.2 L=19.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 230 0 1 {name=l15 lab=sum_n}
 C {lab_pin.sym} 300 290 0 1 {name=l16 lab=bottom_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=CO1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=CO1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 230 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 600 290 0 1 {name=l18 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 260 0 0 {name=CO2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 260 0 0 {name=CO2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 230 0 1 {name=l140 lab=outn}
 C {lab_pin.sym} 720 290 0 1 {name=l141 lab=outp}
-T {Co 2.4 pF in two halves, plates swapped so each output sees the same bottom-plate load} 540 320 0 0 0.2 0.2 {}
+T {Co 2 pF in two halves, plates swapped so each output sees the same bottom-plate load. More Co lowers noise but slows channel 1's flip} 540 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 260 0 0 {name=MT1N
 W=4
 L=0.15
