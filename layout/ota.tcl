@@ -11,7 +11,12 @@ set ota_gap 0.6
 
 # Geometry of a generator cell
 
-# Width of a generator cell between its guard ring centres
+# The offsets follow the kit's MOS generator with a guard ring placed at its
+# lower left ring centre: the first column is 0.57 um inside the ring,
+# fingers repeat at L + 0.29 um, gate pads are 0.51 um inside the ring and
+# 0.275 um (nfet) or 0.32 um (pfet) from the diffusion.
+
+# Width between the guard ring centres
 proc ota_span {l nf} {
     return [expr {$nf * ($l + 0.29) + 1.14}]
 }
@@ -184,6 +189,8 @@ proc ota_draw {} {
     array unset ota_pin
     set gap $ota_gap
     set previous [cellname list self]
+
+    # A second call redraws the cell from empty
     load sha_ota -silent
     box -1000um -1000um 1000um 1000um
     select area
@@ -196,11 +203,11 @@ proc ota_draw {} {
     # The cascode pairs are mirrored about x = centre with room between them
     # for the two output tracks. Five channel tracks run up the left side of
     # the widest row and three up the right side.
-    set pitch 0.9
+    set pitch 0.9                   ;# 0.4 um tracks, 0.5 um apart
     set half_row [expr {1.5 + $gap + 2 * [ota_span 1 10]}]
     set centre [expr {$half_row + 6 * $pitch}]
     set width [expr {$centre + $half_row + 4 * $pitch}]
-    set bottom_ring 2.3
+    set bottom_ring 2.3             ;# ring inside the top of a 2.4 um vss strap
 
     # Finger widths are the schematic's W/nf
 
