@@ -51,7 +51,15 @@ xdut in1p in1n in2p in2n in3p in3n in4p in4n outp outn vcm iref
 set num_threads=1
 save outp outn busy overrun vdd_src i(Vdd) src1p src1n src2p src2n src3p src3n src4p src4n
 + xdut.en1 xdut.en2 xdut.en3 xdut.en4
-tran 0.1n 9.35u 0 1n
+* The accuracy sweep tightens reltol and the largest step through .spiceinit
+set max_step = 1n
+if $?frame_max_step
+  set max_step = $frame_max_step
+end
+if $?frame_reltol
+  option reltol=$frame_reltol
+end
+tran 0.1n 9.35u 0 $max_step
 let en1 = v(xdut.en1)
 let en2 = v(xdut.en2)
 let en3 = v(xdut.en3)
