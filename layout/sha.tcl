@@ -423,7 +423,7 @@ foreach net {sum_n sum_p} {
 set caps_x [expr {$ota_right + 8.0 + 3.0 * ($pins_on(right) + $pins_on(top))}]
 set caps_y [expr {$ota_y + 30.0}]
 set cmfb 12.0 ;# CMFB sense caps
-set co 24.0   ;# Co halves
+set co 22.0   ;# Co halves, 1 pF each
 set x_cc1 [expr {$caps_x + $cmfb / 2.0 + 0.93}]
 set x_cc2 [expr {$x_cc1 + $cmfb + 8.0}]
 set x_co1 [expr {$x_cc2 + $cmfb / 2.0 + $co / 2.0 + 8.0}]
