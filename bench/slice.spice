@@ -9,7 +9,7 @@ Rcm vcm_src vcm 50
 Ccm vcm 0 2p
 
 * Channel 1's bank output, and the bank output of the SHA that loads the converter first
-Ib1 ibias1 0 100u
+Ib1 ibias1 0 120u
 Rib1 ibias1 0 5Meg
 Ib2 ibias2 0 70u
 Rib2 ibias2 0 5Meg

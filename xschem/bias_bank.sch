@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Cascoded NMOS bank, 10 uA a unit (W 6 um, L 2 um), ratios k1 = 10 for channel 1 and k2 = 7 for channels 2 to 4 (symbol parameters)} -400 -560 0 0 0.3 0.3 {}
+T {Cascoded NMOS bank, 10 uA a unit (W 6 um, L 2 um), ratios k1 = 12 for channel 1 and k2 = 7 for channels 2 to 4 (symbol parameters)} -400 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -560 -480 0 0 {name=p1 lab=iref}
 C {opin.sym} -560 -440 0 0 {name=p2 lab=ibias1}
 C {opin.sym} -560 -420 0 0 {name=p3 lab=ibias2}
@@ -68,7 +68,7 @@ C {lab_pin.sym} -60 -30 0 1 {name=l9 lab=tail1}
 C {lab_pin.sym} -100 0 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} -60 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -60 0 0 1 {name=l12 lab=vss}
-T {10 units} -20 -10 0 0 0.15 0.15 {}
+T {12 units, channel 1 flips Co in its slot} -20 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -80 -120 0 0 {name=MC1
 L=0.5
 W=6
