@@ -6,7 +6,7 @@ A pad driven slowly below ground stopped the transient in its N+ to P-well clamp
 
 ## Cause
 
-ngspice 45 computes a junction's depletion charge from the usual power law up to fc times the built-in potential and continues it linearly beyond. For the forward sidewall branch it takes the continuation constant of the bottom junction (built from pb and mj) instead of its own (php and mjsw). For this model the two are far apart: the bottom has pb = 0.729 V and mj = 0.44, the sidewall php = 0.2 V and mjsw = 0.0009, so the constants are 0.419 V and 0.100 V. At 0.1 V forward the sidewall charge therefore jumps by 0.32 V times the sidewall capacitance (0.036 fF per um of edge). A step in charge at a fixed voltage is a current impulse that no time step can integrate, so the solver either gives up or crawls. This is ngspice bug 870, fixed in the development branch after release 47 by giving the sidewall its own constant. D1's model has similar bottom and sidewall parameters, its step is a fifth of D2's per unit of capacitance or less, and it lies at 0.34 V forward at 85 C (0.37 V at 27 C), beyond the 0.3 V that the pad must take.
+Our reading of ngspice 45's diode model, which the runs above bear out, is this. It computes a junction's depletion charge from the usual power law up to fc times the built-in potential and continues it linearly beyond. For the forward sidewall branch it takes the continuation constant of the bottom junction (built from pb and mj) instead of its own (php and mjsw). For this model the two are far apart: the bottom has pb = 0.729 V and mj = 0.44, the sidewall php = 0.2 V and mjsw = 0.0009, so the constants are 0.419 V and 0.100 V. At 0.1 V forward the sidewall charge therefore jumps by 0.32 V times the sidewall capacitance (0.036 fF per um of edge). A step in charge at a fixed voltage is a current impulse that no time step can integrate, so the solver either gives up or crawls. D1's model has similar bottom and sidewall parameters, its step is a fifth of D2's per unit of capacitance or less, and it lies at 0.34 V forward at 85 C (0.37 V at 27 C), beyond the 0.3 V that the pad must take.
 
 Splitting D2 into parallel pieces does not help, because the pieces cross 0.1 V together and their steps add. Ten pieces of 8 um (80 um in all) stopped at the same instant as one diode of 80 um. Small perimeters sometimes get through, but that depends on the step control of the surrounding circuit. Our drawn 30 um ran through the pad-alone deck at all three corners, yet the whole-circuit over-range bench at tt with the same D2 stopped with "Timestep too small" at 0.905 us, as its 5 ns edge drove channel 2's inn below ground. A sidewall-only copy of D2 that never forward biases cannot be placed either, since its P side would have to sit below the pin, and the pad has no node below the pin when the pin is below ground.
 
@@ -14,7 +14,7 @@ Splitting D2 into parallel pieces does not help, because the pieces cross 0.1 V 
 
 D2 is entered with its drawn area plus an area that leaks like its edge, and no perimeter. The kit's model has no emission coefficient of its own for the sidewall, so ngspice adds the sidewall saturation current to the bottom one and both follow the same law. One um of edge then leaks like 0.618 um2 of area at 85 C (0.129 at 27 C, 0.050 at 0 C). We use the 85 C value, so the leakage row, which is judged at 85 C, counts the sidewall in full and the colder corners overstate it. The drawn 5 um by 10 um junction (50 um2, 30 um of edge) is entered as area 68.5 and perimeter 0. The sidewall's own capacitance (1.1 fF) is replaced by the bottom capacitance of the added 18.5 um2, which is about 28 fF at mid-supply, so the pin capacitance is overstated by about that much. Both errors are on the safe side for the front end.
 
-When the pad is drawn, LVS will see D2 as 50 um2 with 30 um of edge against 68.5 um2 and none in the schematic. That mismatch is expected until the simulator carries the upstream fix, and then D2 goes back to its drawn values.
+When the pad is drawn, LVS will see D2 as 50 um2 with 30 um of edge against 68.5 um2 and none in the schematic. That mismatch is expected until the simulator gives the sidewall its own constant, and then D2 goes back to its drawn values.
 
 ## Result
 
