@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # main job: the whole circuit through its frames at typical
 all: frame
 
-build: netlists python
+build: netlists python layout extract
 
 # Python packages of the measurement scripts and tests
 python: build/python.stamp
@@ -58,7 +58,7 @@ $(SEQUENCER_VVP): rtl/seq.sv bench/frame_driver.sv
 # slice layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 layout: build/layout/sha.gds
 
 # Magic exits 0 after a Tcl error, so the GDS is removed first and must be there afterwards.
@@ -67,6 +67,15 @@ build/layout/sha.gds: $(wildcard layout/*.tcl)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+
+# Own extraction of the slice, which both configurations simulate
+extract: build/layout/sha_extracted.spice
+
+build/layout/sha_extracted.spice: build/layout/sha.gds layout/extract.tcl
+	rm -f build/layout/sha_merged.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
+	@test -s build/layout/sha_merged.spice || { echo "magic wrote no netlist" >&2; exit 1; }
+	sed -E 's/ M=([0-9]+)/ mult=\1 m=\1/' build/layout/sha_merged.spice > $@
 
 layout-png: build/layout/sha.gds
 	$${PYTHON_EXE:-python3} layout/plot_layout.py $< doc/sha_layout.png

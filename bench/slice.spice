@@ -56,11 +56,26 @@ Ren2b en2b_src en2b 100
 Voff off 0 0
 Von on 0 {vdd}
 
-* DUT: the slice, and a second one that leaves the load at the opposite full scale
+* the slice, and a second one that leaves the load at the opposite full scale
 xsha1 in1p in1n hold1p hold1n vcm ibias1 p1p p1pb p1 p1b p2 p2b vdd 0 sha
 xsha2 in2p in2n hold2p hold2n vcm ibias2 p1p p1pb p1 p1b p2 p2b vdd 0 sha
-xmux hold1p hold1n hold2p hold2n hold2p hold2n hold2p hold2n
-+ en1 en1b en2 en2b off on off on outp outn vdd 0 outmux
+* The mux branches as outmux draws them, because outmux has no layout and a listed
+* cell without one would leave the row judged on the schematic
+xbranch1p hold1p outp en1 en1b vdd 0 branch
+xbranch1n hold1n outn en1 en1b vdd 0 branch
+xbranch2p hold2p outp en2 en2b vdd 0 branch
+xbranch2n hold2n outn en2 en2b vdd 0 branch
+xbranch3p hold2p outp off on vdd 0 branch
+xbranch3n hold2n outn off on vdd 0 branch
+xbranch4p hold2p outp off on vdd 0 branch
+xbranch4n hold2n outn off on vdd 0 branch
+
+.subckt branch in out en enb vdd vss
+XMN in en out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP in enb out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMDN out enb out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDP out en out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
+.ends branch
 
 * phase lines of the two other SHAs, and wires as in the top netlist
 Cp1p p1p 0 0.15p

@@ -1,0 +1,68 @@
+"""The slice bench's mux branch against branch 1 of the netlisted outmux."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from test_sha_hold import normalised, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "xschem" / "outmux.spice"
+BENCH = ROOT / "bench" / "slice.spice"
+
+# branch 1's outp side, named as the bench's branch subcircuit names its nodes
+BRANCH_NODES = {"in1p": "in", "outp": "out", "en1": "en", "en1b": "enb"}
+
+
+def outmux_branch(text):
+    match = re.search(r"^\.subckt outmux .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError("no .subckt outmux in the netlist")
+    devices = []
+    for device in parse(match.group(0)):
+        name, nodes, model, params = device
+        if name.endswith("1p"):
+            devices.append((name, [BRANCH_NODES.get(n, n) for n in nodes], model, params))
+    return devices
+
+
+def bench_branch(text):
+    match = re.search(r"^\.subckt branch .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError("no .subckt branch in the bench")
+    return parse(match.group(0))
+
+
+def comparable(devices):
+    rows = []
+    for device in devices:
+        model, nodes, sizes = normalised(device, True)
+        rows.append((model, nodes, tuple(sorted((k, round(v, 4)) for k, v in sizes.items() if k != "mult" and k != "m"))))
+    return sorted(rows)
+
+
+@pytest.fixture(scope="module")
+def texts():
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing: run make netlists first")
+    return NETLIST.read_text(), BENCH.read_text()
+
+
+def test_bench_branch_equals_outmux(texts):
+    netlist, bench = texts
+    ours = comparable(bench_branch(bench))
+    assert len(ours) == 4
+    assert ours == comparable(outmux_branch(netlist))
+
+
+def test_resized_dummy_is_caught(texts):
+    netlist, bench = texts
+    resized = bench.replace("W=6.5", "W=9", 1)
+    assert resized != bench
+    assert comparable(bench_branch(resized)) != comparable(outmux_branch(netlist))
+
+
+def test_missing_branch_fails():
+    with pytest.raises(ValueError):
+        bench_branch("* no branch here\n")
