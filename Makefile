@@ -85,24 +85,22 @@ clean:
 
 # Crossings and the accuracy run are sweeps outside CI, recorded in doc/crossings.rst.
 # A run that fails keeps its log and its exit code, because failures are recorded too.
-CROSSING_CORNERS := sf_cold fs_cold sf_hot_low fs_hot_low ff_hot_low ss_cold_low_rc ff_hot_high_rc
+CROSSING_CORNERS := sf_cold,fs_cold,sf_hot_low,fs_hot_low,ff_hot_low,ss_cold_low_rc,ff_hot_high_rc
 CROSSING_BENCHES := pad ota_op stability droop mux phases bank
-CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(b).%.log)) \
-  $(CROSSING_CORNERS:%=build/crossings/slice.%.log)
+CROSSING_LOGS := $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/slice.log
 
 .PHONY: crossings accuracy
 crossings: $(CROSSING_LOGS)
 	grep -h "^row \|exit code\|SIGNOFF" $^ > build/crossings/rows.txt || true
 	cat build/crossings/rows.txt
 
-build/crossings/slice.%.log: build layout
+build/crossings/slice.log: build
 	@mkdir -p $(@D)
-	signoff sim sweeps/crossings_slice.toml slice --corner $* > $@ 2>&1 || echo "exit code $$?" >> $@
+	signoff sim sweeps/crossings_slice.toml slice --corner $(CROSSING_CORNERS) -j 2 > $@ 2>&1 || echo "exit code $$?" >> $@
 
 build/crossings/%.log: build
 	@mkdir -p $(@D)
-	bench=$(basename $*); corner=$(subst .,,$(suffix $*)); \
-	signoff sim sweeps/crossings.toml $$bench --corner $$corner > $@ 2>&1 || echo "exit code $$?" >> $@
+	signoff sim sweeps/crossings.toml $* --corner $(CROSSING_CORNERS) -j 2 > $@ 2>&1 || echo "exit code $$?" >> $@
 
 accuracy: build
 	signoff sim sweeps/accuracy.toml frame --corner ss_cold
