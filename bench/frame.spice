@@ -58,7 +58,9 @@ if $?frame_max_step
 end
 if $?frame_reltol
   option reltol=$frame_reltol
+  echo reltol tightened to $frame_reltol
 end
+echo largest time step $max_step
 tran 0.1n 9.35u 0 $max_step
 let en1 = v(xdut.en1)
 let en2 = v(xdut.en2)
