@@ -30,8 +30,12 @@ check: test signoff
 test: python netlists
 	python3 -m pytest -q tests
 
+# Both configurations run whole, and the target fails if either does.
 signoff: build
-	signoff run signoff/samux4.toml
+	status=0; \
+	signoff run signoff/samux4.toml || status=1; \
+	signoff run signoff/sha.toml || status=1; \
+	exit $$status
 
 # Keep only the cell's own subcircuit, because signoff supplies every listed
 # cell once. Top-level netlisting drops the symbol's parameters, so they are

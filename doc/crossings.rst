@@ -1,0 +1,177 @@
+Crossings of the operating ranges
+=================================
+
+The sign-off corners are tt, ss_cold (ss, 1.62 V, 0 C, high R and C) and
+ff_hot (ff, 1.98 V, 85 C, low R and C). The specification's ranges also
+allow corners that mix these: skewed processes, a hot die at the low
+supply, and passives that sit at the other end from the transistors. Before
+we count the corners as closed, each block's shortest bench runs once at
+these crossings. They are defined in ``sweeps/crossing_corners.toml``, and
+``make crossings`` runs them through ``signoff sim`` outside CI, because
+every configuration in ``signoff/`` is run whole by CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - R and C
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - 0 C
+     - nominal
+   * - fs_cold
+     - fs
+     - 1.62 V
+     - 0 C
+     - nominal
+   * - sf_hot_low
+     - sf
+     - 1.62 V
+     - 85 C
+     - nominal
+   * - fs_hot_low
+     - fs
+     - 1.62 V
+     - 85 C
+     - nominal
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - nominal
+   * - ss_cold_low_rc
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+   * - ff_hot_high_rc
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+Results
+-------
+
+Every figure below comes from one ``make -j3 crossings`` at commit
+``fa64eb2``. The slice bench simulates the extracted slice, and so do the
+droop and mux benches, which instance the sha. Every other block is on its
+schematic. The pad's leakage row is judged at 85 C and 1.98 V at every
+corner, as the specification asks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench and row
+     - limit
+     - worst at the crossings
+     - where
+     - verdict
+   * - pad
+     - pad, pad_leakage
+     - 2 nA
+     - 0.046 nA
+     - every corner
+     - met
+   * - pad
+     - pad, pad_overrange
+     - 350 mV
+     - 300 mV
+     - every corner
+     - met
+   * - ota
+     - ota_op, ota_gain
+     - 60 dB
+     - 52.3 dB
+     - fs_hot_low (also 56.3 dB at sf_hot_low and 54.4 dB at ff_hot_low)
+     - missed, listed
+   * - ota and cmfb
+     - stability, stability_dm
+     - 60 deg
+     - 82.7 deg
+     - ss_cold_low_rc
+     - met
+   * - ota and cmfb
+     - stability, stability_cm
+     - 45 deg
+     - 77.2 deg
+     - fs_cold
+     - met
+   * - sha
+     - droop, droop
+     - 125 uV
+     - 0.002 uV
+     - ss_cold_low_rc
+     - met
+   * - outmux
+     - mux, mux_charge
+     - 2 mV
+     - 1.95 mV
+     - fs_hot_low
+     - met, with little margin
+   * - phase_gen
+     - phases, phase_p1p_lead
+     - 0.5 ns
+     - 0.91 ns
+     - ff_hot_high_rc
+     - met
+   * - phase_gen
+     - phases, phase_enable_order
+     - 0 ns
+     - 0.24 ns
+     - ff_hot_high_rc
+     - met
+   * - phase_gen
+     - phases, phase_nonoverlap
+     - 0.1 ns
+     - 0.74 ns
+     - ff_hot_high_rc
+     - met
+   * - bias_bank
+     - bank (no row)
+     - none
+     - 0.12% ratio error
+     - ff_hot_high_rc
+     - printed
+   * - sha (extracted)
+     - slice, settling_slice
+     - 250 uV
+     - 10.2 uV
+     - ff_hot_high_rc
+     - met
+
+The mux's on-resistance peaks at 1096 Ohm at ss_cold_low_rc. Its charge at
+the read is largest where the NMOS is slow and the PMOS fast, which fits a
+PMOS dummy sized at tt against a PMOS that carries more charge there. The bank's outputs stay
+within 0.12% of 120 uA and 70 uA at every crossing.
+
+The OTA's gain at the ends of the swing
+---------------------------------------
+
+The OTA keeps 61 to 63 dB at the cold crossings but falls to 52 to 56 dB
+when the die is hot and the supply low. At fs_hot_low with outp at 1.05 V
+the PMOS cascode on outp has 10 mV less than its Vdsat, and the NMOS
+cascode on outn has under 1 mV to spare, while the fold source and the sink
+below them keep 0.16 to 0.17 V. The cascode biases come from narrow diodes
+in strong inversion. We think their Vgs rises with temperature faster than
+that of the wide cascodes, so at 85 C they squeeze the cascodes.
+
+We tried moving the cascode biases (the PMOS bias diode M19 at 1.3, 1.6, 2
+and 3 um, the NMOS bias diode M17 at 2, 2.5 and 3 um long, ota_op at the
+three sign-off corners and the seven crossings, schematic). Every setting
+that brought the hot corners' margins above 40 mV still left their gain at
+56 to 58 dB, and the best of them (M19 at 1.6 um, M17 at 2.5 um) gave 58.0,
+55.9 and 56.9 dB at sf_hot_low, fs_hot_low and ff_hot_low. At 0.57 V of
+headroom the output resistance sets the gain there, so we expect longer
+cascodes or a longer input pair to be needed, which changes the drawn OTA.
+That has not been tried. The slice is
+left as drawn, and the three crossings stay listed in ``signoff/pending``.
+
+The gain error that 52 dB implies is about 1.4 mV at full scale, above the
+1 mV share of the static budget but well inside the 5 mV function row. The
+sign-off corners themselves keep 63.2 dB or more.
