@@ -18,6 +18,7 @@ EXTENDED = {1: 3, 2: 4, 3: 5, 4: 6}
 
 READ_DELAY = 2e-9
 OPENING_TOLERANCE = 5e-3
+OPENING_LEAD = 1e-9
 FRAME_PERIOD = 1e-6
 
 COLUMNS = ["outp", "outn", "busy", "overrun", "vsupply", "isupply"] + [
@@ -70,7 +71,9 @@ def analyse(table):
             raise FrameError(f"en{k + 1} does not open and close once in every frame")
         for f, (rise, fall) in enumerate(pairs):
             reads[f, k] = value_at(time, differential, fall + READ_DELAY)
-            openings[f, k] = value_at(time, differential, rise)
+            # The load is taken 1 ns before the enable rises, because at the
+            # crossing itself the fast LVT branch already conducts and kicks it.
+            openings[f, k] = value_at(time, differential, rise - OPENING_LEAD)
             inputs[f, k] = value_at(time, table[f"vin{k + 1}"], starts[f])
 
     # judged slots start from the opposite full scale

@@ -136,6 +136,17 @@ def test_judged_slot_must_open_from_the_opposite_full_scale():
         frame.analyse(table)
 
 
+def test_kick_at_the_enable_edge_is_not_the_opening():
+    table = synthetic()
+    time = table["time"]
+    start = crossings(time, table["busy"], VDD / 2, +1)[frame.JUDGED]
+    rise = start + 5e-9
+    edge = (time >= rise) & (time < rise + 0.3e-9)
+    table["outp"] = table["outp"].copy()
+    table["outp"][edge] += 6e-3
+    frame.analyse(table)
+
+
 def test_missing_column_fails():
     table = synthetic()
     del table["en3"]
