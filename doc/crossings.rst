@@ -175,3 +175,40 @@ left as drawn, and the three crossings stay listed in ``signoff/pending``.
 The gain error that 52 dB implies is about 1.4 mV at full scale, above the
 1 mV share of the static budget but well inside the 5 mV function row. The
 sign-off corners themselves keep 63.2 dB or more.
+
+Simulation accuracy
+-------------------
+
+The settling figures are microvolts, read from transients run with
+reltol = 1e-4 and a 1 ns largest step. ``make accuracy`` runs the frame
+bench once at ss_cold with reltol = 1e-5 and a 0.2 ns largest step (set in
+``sweeps/accuracy.toml``, on the circuit of commit ``622a7ab``, which
+differs from ``b4329ae`` only in scripts, notes and the frame check). We
+compare it with ss_cold in the whole sign-off at ``b4329ae``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - sign-off options
+     - tighter options
+     - moved by
+   * - settling, channel 1
+     - 7.12 uV
+     - 7.21 uV
+     - 0.09 uV
+   * - settling, channel 2
+     - 29.06 uV
+     - 29.18 uV
+     - 0.12 uV
+   * - settling, channel 3
+     - 26.98 uV
+     - 26.99 uV
+     - 0.01 uV
+   * - settling, channel 4
+     - 28.89 uV
+     - 28.94 uV
+     - 0.06 uV
+
+Every figure moved by far less than 10 uV, so the sign-off keeps its
+options.

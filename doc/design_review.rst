@@ -4,7 +4,15 @@ Design review findings
 The plan of samux4 was reviewed before any circuit was drawn. The reviewers
 worked concrete cases through it by hand and reported only faults they could
 show. This table keeps each finding, what we changed, and the test or run
-that now covers it. Figures name their run and come from the schematic.
+that now covers it. The figures of R1 to R9 come from the first cut's whole
+sign-off on the schematic, before the repairs below.
+
+The first cut was then reviewed again, from its measured figures and extra
+runs (R10 to R15), and the plan for the drawn slice, the model and the logic
+by a reviewer who had no part in it (R16 to R20). Their figures come from
+the whole sign-off at commit b4329ae (``make signoff``), with the slice
+extracted in every bench that instances it, unless the row names another
+run.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +121,102 @@ that now covers it. Figures name their run and come from the schematic.
        mux, pad and OTA contributions and checks that every poly resistor
        makes noise. Its estimate is 135 uV at tt (85 C) against 150 uV,
        with the OTA at 99 uV, above the plan's 64 uV.
+   * - R10
+     - The noise estimate was 140.9 uV at ff_hot against 150 uV, with the
+       OTA at 105.7 uV against the 64 uV planned.
+     - serious
+     - The CMFB sinks, the largest OTA term, went from 25/1 um to 16/2 um
+       (gm/Id near 7), and Co from one 1.5 pF MIM to two 0.98 pF halves.
+       More Co slowed channel 1, so its mirror ratio went from 10 to 12.
+       Noise by block before and after is in the noise-margin note.
+     - noise bench: 125.3 uV at tt, 120.0 uV at ss_cold, 130.3 uV at
+       ff_hot (all at 85 C, schematic copy), against the 135 uV aimed at.
+       Settling with the slice extracted is at most 29.1 uV (channel 2,
+       ss_cold, frame), against 125 uV.
+   * - R11
+     - The mux charge at the read was 2.4 mV at full scale in the whole
+       circuit, against its 2 mV share, while the mux bench behind 1 kOhm
+       read 0.09 mV.
+     - moderate
+     - The mux bench now closes a branch onto the load behind a real SHA in
+       hold, with phase_gen making the enables, and the PMOS dummy went from
+       9 um to 6.5 um. Full and half scale are in the outmux-charge note.
+     - row mux_charge (at most 2 mV): 0.86 mV at tt, 0.56 mV at ss_cold,
+       1.60 mV at ff_hot. At the crossings it reaches 1.95 mV at
+       fs_hot_low (``make crossings``).
+   * - R12
+     - The clamp diodes were 2 um by 2 um and could not clamp anything.
+     - serious
+     - Both clamps are 5 um by 10 um, sized for 50 mA reaching this
+       secondary clamp in a 2 kV HBM event. No document we found states a
+       current density for these diodes, so the density is inferred from the
+       kit's analog ESD pad cell and says so (pad-clamp-size note).
+     - pad bench: 0.046 nA at 85 C and 1.98 V against 2 nA, pin capacitance
+       125 to 164 fF over the three corners (schematic).
+   * - R13
+     - A pin driven slowly below ground stopped the transient in the
+       N+ to P-well clamp at about -0.1 V.
+     - serious
+     - The clamp's sidewall charge steps at 0.1 V forward in ngspice 45. The
+       diode's edge is entered as the area that leaks like it at 85 C, so
+       the leakage is kept (pad-sidewall-charge note). A whole-circuit
+       bench drives channel 2 beyond the rails across a hold.
+     - pad bench: the pin driven 0.3 V beyond either rail, slowly and in
+       1 ns, runs to the end at every corner (row pad_overrange). overrange
+       bench: 0.64 mV at tt, 0.27 mV at ss_cold, 2.90 mV at ff_hot, against
+       the 5 mV function limit.
+   * - R14
+     - The settling figures were microvolts against reltol = 1e-4 and a
+       1 ns largest step.
+     - minor
+     - The frame bench ran once at ss_cold with reltol = 1e-5 and a 0.2 ns
+       largest step (``make accuracy``).
+     - Every settling figure moved by 0.12 uV or less against the same
+       corner in the sign-off run (doc/crossings.rst), so the options stay.
+   * - R15
+     - bench/sha_hold.inc repeats the SHA's devices by hand and could drift
+       from sha.sch.
+     - minor
+     - A test compares every device of the copy with the netlisted sha.
+     - ``tests/test_sha_hold.py``, which also shows that a resized, moved or
+       changed device is caught. The README marks stability and noise as
+       judged on the schematic copy.
+   * - R16
+     - A circuit fault inside the slice stops reaching the benches once the
+       slice is simulated from its layout.
+     - serious
+     - The circuit fault goes into outmux, outside the slice.
+     - fault mux_dummy_gate (channel 1's NMOS dummy gated by en1): caught by
+       mux_charge at 6.3 to 12.4 mV over the three corners.
+   * - R17
+     - signoff refuses the sequencer's figures if its commands never read
+       the netlist.
+     - serious
+     - seq_tb is to co-simulate seq with phase_gen's transistors, and
+       seq_flow to take phase_gen's input capacitance as its loads.
+     - Open: seq_tb and seq_flow are not built, and their rows stand in
+       ``signoff/pending``.
+   * - R18
+     - No binding row can catch a circuit fault through the model.
+     - serious
+     - The model is to print each channel's predicted settling error under
+       a project row of at most 125 uV, with its block runs biased from
+       bias_bank.
+     - Open: the model is not built, and it stands in ``signoff/pending``.
+   * - R19
+     - The slice's configuration could not resolve the OTA and CMFB
+       subcircuits.
+     - serious
+     - signoff/sha.toml lists ota and cmfb as schematic-only cells. outmux
+       is not listed, because a listed cell without a layout left the row
+       judged on the schematic, so the slice bench carries one mux branch of
+       kit devices, which a test keeps equal to outmux's.
+     - sha configuration: lvs match and settling_slice met at 1.3, 4.2 and
+       3.8 uV (extracted), SIGNOFF PASS. ``tests/test_slice_branch.py``.
+   * - R20
+     - One p-side Cs unit left open only moves settling_slice from about 4
+       to 5 uV.
+     - moderate
+     - The layout fault is aimed at lvs.
+     - fault cs_top_plate_open (the top-plate loop one column short, two
+       units open): caught by lvs, 8 MIM devices in the layout against 6.

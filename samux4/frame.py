@@ -44,37 +44,48 @@ def slot_edges(time, enable, threshold, starts, ends):
     return pairs
 
 
-def analyse(table):
-    missing = [name for name in COLUMNS if name not in table]
+def frame_windows(table, columns, frames, error):
+    """Differential output, logic threshold and each frame's start and end, after the frame checks."""
+    missing = [name for name in columns if name not in table]
     if missing:
-        raise FrameError(f"columns missing: {' '.join(missing)}")
+        raise error(f"columns missing: {' '.join(missing)}")
 
     time = table["time"]
     differential = table["outp"] - table["outn"]
     threshold = 0.5 * float(np.median(table["vsupply"]))
 
-    # frame checks
     if np.max(table["overrun"]) > threshold:
-        raise FrameError("overrun rose")
+        raise error("overrun rose")
     starts = crossings(time, table["busy"], threshold, +1)
-    if len(starts) != FRAMES:
-        raise FrameError(f"busy pulsed {len(starts)} times, {FRAMES} frames were run")
+    if len(starts) != frames:
+        raise error(f"busy pulsed {len(starts)} times, {frames} frames were run")
     ends = np.append(starts[1:], time[-1])
+    return differential, threshold, starts, ends
 
-    # reads 2 ns after each enable falls
-    reads = np.zeros((FRAMES, CHANNELS))
-    inputs = np.zeros((FRAMES, CHANNELS))
-    openings = np.zeros((FRAMES, CHANNELS))
+
+def slot_reads(table, differential, threshold, starts, ends, error):
+    """Each channel's read 2 ns after its enable falls, the load before its slot opens, and its input."""
+    time = table["time"]
+    frames = len(starts)
+    reads = np.zeros((frames, CHANNELS))
+    openings = np.zeros((frames, CHANNELS))
+    inputs = np.zeros((frames, CHANNELS))
     for k in range(CHANNELS):
         pairs = slot_edges(time, table[f"en{k + 1}"], threshold, starts, ends)
         if pairs is None:
-            raise FrameError(f"en{k + 1} does not open and close once in every frame")
+            raise error(f"en{k + 1} does not open and close once in every frame")
         for f, (rise, fall) in enumerate(pairs):
             reads[f, k] = value_at(time, differential, fall + READ_DELAY)
             # The load is taken 1 ns before the enable rises, because at the
             # crossing itself the fast LVT branch already conducts and kicks it.
             openings[f, k] = value_at(time, differential, rise - OPENING_LEAD)
             inputs[f, k] = value_at(time, table[f"vin{k + 1}"], starts[f])
+    return reads, openings, inputs
+
+
+def analyse(table):
+    differential, threshold, starts, ends = frame_windows(table, COLUMNS, FRAMES, FrameError)
+    reads, openings, inputs = slot_reads(table, differential, threshold, starts, ends, FrameError)
 
     # judged slots start from the opposite full scale
     for k in range(CHANNELS):
@@ -90,29 +101,34 @@ def analyse(table):
         figures[f"err_ch{channel}_uv"] = error * 1e6
 
     power = table["vsupply"] * table["isupply"]
-    figures["power_mw"] = average(time, power, starts[JUDGED], starts[JUDGED] + FRAME_PERIOD) * 1e3
+    figures["power_mw"] = average(table["time"], power, starts[JUDGED], starts[JUDGED] + FRAME_PERIOD) * 1e3
     figures["ch1_history_uv"] = abs(reads[FIRST_ALTERNATING, 0] - reads[JUDGED, 0]) * 1e6
     return figures, reads, inputs
 
 
-def main(argv):
+def report(argv, name, analyse, error):
+    """Analyse the bench's table (the argument, or NAME.dat in $SIGNOFF_DIR) and print its figures."""
     if len(argv) > 1:
         path = argv[1]
     else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "frame.dat")
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.dat")
 
     try:
         figures, reads, inputs = analyse(load_table(path))
-    except (FrameError, WaveformError) as error:
-        print(f"frame: {error}", file=sys.stderr)
+    except (error, WaveformError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
         return 1
 
-    for f in range(FRAMES):
+    for f in range(len(reads)):
         cells = " ".join(f"{reads[f, k] * 1e3:9.3f}/{inputs[f, k] * 1e3:8.2f}" for k in range(CHANNELS))
         print(f"* frame {f + 1} read/input mV: {cells}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return report(argv, "frame", analyse, FrameError)
 
 
 if __name__ == "__main__":
