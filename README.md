@@ -108,7 +108,7 @@ The SHA slice is drawn by a short Magic Tcl script, layout/sha.tcl, which places
 | OTA | input pair ABBA with end dummies, fold sources interdigitated with their reference, sinks ABBAABBA, cascodes and outputs mirrored |
 | switches and CMFB | one row under the array, gates down to six phase lines on metal3 along the bottom edge, the sum buses furthest from them between vss lines |
 
-Both configurations simulate the slice from our own extraction, layout/extract.tcl, which is Magic's capacitance extraction with parallel fingers merged. Each merged device keeps its whole width for the kit's mismatch model (mult and m), and signoff checks that this netlist matches the schematic and carries Magic's capacitance. Without merging, the frame bench did not finish within its 15 minutes.
+Both configurations simulate the slice from our own extraction, layout/extract.tcl, which is Magic's capacitance extraction with parallel fingers merged. Each merged device keeps its whole width for the kit's mismatch model (mult and m), and signoff checks that this netlist matches the schematic and carries Magic's capacitance. Without merging, the frame bench at tt did not finish within its 15 minutes on one thread.
 
 ![slice layout](doc/sha_layout.png)
 
@@ -118,7 +118,7 @@ Each bench is a plain ngspice deck in `bench/`. The table gives the CPU time of 
 
 | bench | what it does | rows | CPU at tt |
 |---|---|---|---|
-| frame | the whole circuit with the sequencer in d_cosim from a supply ramp: a frame of distinct inputs, two alternating full-scale frames (the second judged), then each channel's slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power | FRAME_CPU |
+| frame | the whole circuit with the sequencer in d_cosim from a supply ramp: a frame of distinct inputs, two alternating full-scale frames (the second judged), then each channel's slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power | 585 s |
 | slice | the slice in channel 1's slot through a mux branch onto the load that a second slice left at the opposite full scale, against the slot extended by 400 ns (sha configuration) | settling_slice | 14 s |
 | overrange | the whole circuit, channel 2's pins 0.3 V beyond the rails across a hold, then back in range | overrange | 205 s |
 | droop | one SHA held for 400 ns after settling, mux closed onto the load | droop | 14 s |
