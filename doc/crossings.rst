@@ -172,6 +172,13 @@ cascodes or a longer input pair to be needed, which changes the drawn OTA.
 That has not been tried. The slice is
 left as drawn, and the three crossings stay listed in ``signoff/pending``.
 
+Part of the squeeze on the NMOS side comes from the noise repair. The
+longer CMFB sinks (16 by 2 um, for a lower gm/Id) need more Vdsat, and with
+the sink margin held near 0.12 V the NMOS cascode on outn went from 218 mV to
+134 mV of margin at ss_cold (ota_op, schematic, before and after the
+repair). A mend has to trade that headroom against the noise estimate,
+which stands at 130.3 uV at ff_hot against the 135 uV aimed at.
+
 The gain error that 52 dB implies is about 1.4 mV at full scale, above the
 1 mV share of the static budget but well inside the 5 mV function row. The
 sign-off corners themselves keep 63.2 dB or more.
