@@ -66,7 +66,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/sha.gds
 
 # Magic exits 0 after a Tcl error, so the GDS is removed first and must be there afterwards.
-build/layout/sha.gds: $(wildcard layout/*.tcl)
+build/layout/sha.gds: layout/sha.tcl layout/ota.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl < /dev/null
