@@ -1,0 +1,97 @@
+* OTA biased from the bank: transconductance, output current, pin capacitance, and input against output swing
+* The model bench puts the corner's header and the cells in front of this deck.
+
+.param ratio=7 output=1 swing=0 closed=0
+.param outp_target={0.8 + 0.25*swing}
+.param outn_target={0.8 - 0.25*swing}
+
+* bank at the ratio on both outputs; the OTA takes output 1 or 4, and the other
+* output sinks from the supply
+Vdd vdd 0 {vdd}
+Iref vdd iref 10u
+xbank iref ibias1 ibias_unused2 ibias_unused3 ibias4 vdd 0 bias_bank k1={ratio} k2={ratio}
+Rtake1 ibias1 ibias 'output == 1 ? 1m : 1e12'
+Rtake4 ibias4 ibias 'output == 4 ? 1m : 1e12'
+Rleave1 ibias1 vdd 'output == 1 ? 1e12 : 1k'
+Rleave4 ibias4 vdd 'output == 4 ? 1e12 : 1k'
+Rdummy2 ibias_unused2 vdd 1k
+Rdummy3 ibias_unused3 vdd 1k
+
+* Open: the outputs are held at vcm, the differential input is swept, and a
+* high-gain common-mode loop nulls the outputs' common current.
+* Closed: the outputs float, and the inputs follow them so that the outputs
+* sit at the swing's targets, as the SHA holds them.
+Vid vid 0 0 ac 1
+Vsense_p inp_drive inp 0
+Vsense_n inn_drive inn 0
+Einp inp_drive 0 vol='closed ? 0.8 + V(outn) - outn_target : 0.8 + 0.5*V(vid)'
+Einn inn_drive 0 vol='closed ? 0.8 + V(outp) - outp_target : 0.8 - 0.5*V(vid)'
+Rjoin_p outp force_p 'closed ? 1e12 : 1e-3'
+Rjoin_n outn force_n 'closed ? 1e12 : 1e-3'
+Vforce_p force_p common 0 ac 0.5
+Vforce_n force_n common 0 ac -0.5
+Vcommon common 0 0.8
+Hcm cmctl_open cmref Vcommon 1e6
+Ecm_closed cmctl_closed 0 vol='V(cmref) + 20*(0.5*(V(outp) + V(outn)) - 0.8)'
+Ecm cmctl 0 vol='closed ? V(cmctl_closed) : V(cmctl_open)'
+Xota inp inn outp outn cmctl cmref ibias vdd 0 ota
+
+.control
+set num_threads=1
+
+* open: gm, output current, pin capacitance
+foreach k $model_ratios
+  alterparam ratio = $k
+  alterparam output = $model_output
+  alterparam closed = 0
+  reset
+  dc Vid -0.4 0.4 0.005
+  let idiff = (i(Vforce_n) - i(Vforce_p)) / 2
+  let gm_curve = deriv(idiff)
+  let middle = floor(length(idiff) / 2)
+  let gm = gm_curve[middle]
+  let imax = vecmax(abs(idiff))
+  echo ota ratio $k gm $&gm imax $&imax
+
+  * Differential pin capacitance a side at 10 MHz, from the source currents
+  alter Vid ac = 0
+  alter Vforce_p ac = 0.5
+  alter Vforce_n ac = -0.5
+  ac lin 1 10Meg 10Meg
+  let c_out = -imag(i(Vforce_p)) / (2*pi*10e6*0.5)
+  echo ota ratio $k c_out $&c_out
+  alter Vforce_p ac = 0
+  alter Vforce_n ac = 0
+  alter Vid ac = 1
+  ac lin 1 10Meg 10Meg
+  let c_in = imag(i(Vsense_p)) / (2*pi*10e6*0.5)
+  echo ota ratio $k c_in $&c_in
+
+  * The fold node's pole, from the transconductance's phase at 10 MHz against 1 MHz
+  ac lin 3 1Meg 10Meg
+  let g_ac = (i(Vforce_p) - i(Vforce_n)) / 2
+  let last = length(g_ac) - 1
+  let lag = ph(g_ac[0]) - ph(g_ac[last])
+  let f_pole = 10e6 / tan(lag)
+  echo ota ratio $k f_pole $&f_pole
+  alter Vforce_p ac = 0.5
+  alter Vforce_n ac = -0.5
+  alter Vid ac = 0
+end
+
+* closed: differential input against differential output over the swing
+foreach k $model_ratios_swing
+  alterparam ratio = $k
+  alterparam output = $model_output
+  alterparam closed = 1
+  foreach s -1 -0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8 1
+    alterparam swing = $s
+    reset
+    op
+    let vout = v(outp) - v(outn)
+    let vin = v(inp) - v(inn)
+    echo ota ratio $k swing $s vout $&vout vin $&vin
+  end
+end
+.endc
+.end
