@@ -5,7 +5,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all build netlists python frame check test signoff clean
+.PHONY: all build netlists python frame check test signoff datasheet clean
 
 # main job: the whole circuit through its frames at typical
 all: frame
@@ -30,8 +30,11 @@ check: test signoff
 test: python netlists
 	python3 -m pytest -q tests
 
-# Both configurations run whole, and the target fails if either does.
+# Both configurations run whole, and the target fails if either does. The
+# commit is kept for the datasheet, which names the run it comes from.
 signoff: build
+	@mkdir -p build/signoff
+	echo "commit $$(git describe --always --dirty)" > build/signoff/commit.txt
 	status=0; \
 	signoff run signoff/samux4.toml || status=1; \
 	signoff run signoff/sha.toml || status=1; \
@@ -47,6 +50,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	awk -v params="$$params" '/^\.subckt/ {on = 1; $$0 = $$0 params} on {print} /^\.ends/ {exit}' \
 	  build/xschem/$*/$*.spice > $@
 	@grep -q '^\.ends' $@ || { echo "no subcircuit $* in the netlist" >&2; rm -f $@; exit 1; }
+
+# Datasheet and its plots, from the last `make signoff` and its model runs
+datasheet: python
+	python3 -m samux4.datasheet
 
 # sequencer build
 SEQUENCER_VVP := build/seq/frame_driver.vvp

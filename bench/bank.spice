@@ -48,10 +48,10 @@ set settled4 = $&ibias4_ua
 
 * compliance sweep up to the supply
 dc Vsweep 0.15 1 0.005
-let ratio1 = i(vm1) / 120u - 1
-let ratio2 = i(vm2) / 70u - 1
-let ratio3 = i(vm3) / 70u - 1
-let ratio4 = i(vm4) / 70u - 1
+let ratio1 = i(vm1) / 100u - 1
+let ratio2 = i(vm2) / 60u - 1
+let ratio3 = i(vm3) / 60u - 1
+let ratio4 = i(vm4) / 60u - 1
 let worst = abs(ratio1)
 let worst = worst + (abs(ratio2) - worst) * (abs(ratio2) gt worst)
 let worst = worst + (abs(ratio3) - worst) * (abs(ratio3) gt worst)

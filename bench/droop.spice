@@ -1,6 +1,6 @@
 * SHA droop in hold with the output mux closed onto the converter load
 
-.param ibias_value=120u
+.param ibias_value=100u
 .param tr=0.3n
 .param t_hold=20n
 

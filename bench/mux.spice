@@ -1,6 +1,6 @@
 * samux4 output mux: on-resistance, and charge at the read instant behind an SHA in hold
 
-.param ibias_value=120u
+.param ibias_value=100u
 .param level=0.5
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 0.8

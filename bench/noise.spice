@@ -1,6 +1,6 @@
 * SHA noise in hold with the output mux and the converter load
 
-.param ibias_value=120u
+.param ibias_value=100u
 .param load_on=1
 
 .include sha_hold.inc
@@ -19,7 +19,7 @@ set num_threads=1
 set worst = -1
 set poly_ok = 1
 
-foreach bias 120u 70u
+foreach bias 100u 60u
   alterparam ibias_value = $bias
   reset
   op

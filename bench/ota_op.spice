@@ -1,6 +1,6 @@
 * OTA operating point at the ends of the output swing
 
-.param ibias_value=120u
+.param ibias_value=100u
 .param swing=1
 .param outp_target={0.8 + 0.25*swing}
 .param outn_target={0.8 - 0.25*swing}

@@ -9,9 +9,9 @@ Rcm vcm_src vcm 50
 Ccm vcm 0 2p
 
 * Channel 1's bank output, and the bank output of the SHA that loads the converter first
-Ib1 ibias1 0 120u
+Ib1 ibias1 0 100u
 Rib1 ibias1 0 5Meg
-Ib2 ibias2 0 70u
+Ib2 ibias2 0 60u
 Rib2 ibias2 0 5Meg
 
 * Full scale on channel 1, the opposite on the other SHA, each through the

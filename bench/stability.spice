@@ -1,6 +1,6 @@
 * SHA loop gain in hold, differential and common-mode loops
 
-.param ibias_value=120u
+.param ibias_value=100u
 .param load_on=1
 
 .include sha_hold.inc
@@ -21,7 +21,7 @@ set dm_worst = 1000
 set cm_worst = 1000
 set failures = 0
 
-foreach bias 120u 70u
+foreach bias 100u 60u
   foreach load 1 0
     alterparam ibias_value = $bias
     alterparam load_on = $load

@@ -11,7 +11,7 @@ Vp1b p1b 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 PWL(0 0 200n {vdd})
 
-* tapered bank, k1 = 12 and k2 = 7
+* tapered bank, k1 = 10 and k2 = 6
 Iref_t vdd_taper iref_t PWL(0 0 200n 10u)
 Rref_t vdd_taper iref_t 10Meg
 xbank_t iref_t bt1 bt2 bt3 bt4 vdd_taper 0 bias_bank
@@ -23,7 +23,7 @@ xsha_t4 vcm vcm ot4p ot4n vcm bt4 p1 p1b p1 p1b p2 p2b vdd_taper 0 sha
 * untapered bank, every output at k1
 Iref_f vdd_flat iref_f PWL(0 0 200n 10u)
 Rref_f vdd_flat iref_f 10Meg
-xbank_f iref_f bf1 bf2 bf3 bf4 vdd_flat 0 bias_bank k2=12
+xbank_f iref_f bf1 bf2 bf3 bf4 vdd_flat 0 bias_bank k2=10
 xsha_f1 vcm vcm of1p of1n vcm bf1 p1 p1b p1 p1b p2 p2b vdd_flat 0 sha
 xsha_f2 vcm vcm of2p of2n vcm bf2 p1 p1b p1 p1b p2 p2b vdd_flat 0 sha
 xsha_f3 vcm vcm of3p of3n vcm bf3 p1 p1b p1 p1b p2 p2b vdd_flat 0 sha

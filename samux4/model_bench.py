@@ -17,7 +17,10 @@ DECKS = ROOT / "bench" / "model"
 # Channel 1 is biased from the bank's output 1, and 2 to 4 from outputs like
 # output 4, which stands for them.
 RATIOS = {1: [6, 7, 8, 9, 10, 11, 12, 13, 14], 4: [3, 4, 5, 6, 7, 8, 9, 10]}
-COMPARISON_ERRORS = [60e-6, 150e-6]   # where the two lower biases are put
+# The two lower biases of the comparison are put where the model expects these
+# multiples of the design point's error, kept between the floor and 200 uV
+COMPARISON_STEPS = [(1.4, 40e-6), (2.0, 80e-6)]
+COMPARISON_CEILING = 200e-6
 CONVERTER_WIRE = 50e-15               # estimated wire on outp, as in the benches
 SLOT_TIME = 90e-9                     # en4's width in the slot deck
 FREQUENCY = 10e6
@@ -321,8 +324,13 @@ def report(work, header, netlist, corner, temperature):
 
     # channel 4 on transistors at its design ratio and two lower ones
     slot_errors = {r: predicted(4, r, SLOT_TIME) for r in otas[4]}
-    lower = [round(4 * model.ratio_for_error(slot_errors, e)) / 4 for e in COMPARISON_ERRORS]
-    comparison = [design[4]] + sorted(set(lower) - {design[4]}, reverse=True)
+    targets = [min(max(factor * slot_errors[design[4]], floor), COMPARISON_CEILING)
+               for factor, floor in COMPARISON_STEPS]
+    lower = {min(round(4 * model.ratio_for_error(slot_errors, e)) / 4, design[4] - 0.25 * (i + 1))
+             for i, e in enumerate(targets)}
+    comparison = [design[4]] + sorted(lower, reverse=True)
+    if len(comparison) != 3:
+        raise ModelError(f"no two distinct lower biases below ratio {design[4]:g}")
     extra = [r for r in comparison if r not in otas[4]]
     if extra:
         more, _ = run_ota(work, header, netlist, 4, extra, [], "ota_comparison")

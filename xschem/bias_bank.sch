@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Cascoded NMOS bank, 10 uA a unit (W 6 um, L 2 um), ratios k1 = 12 for channel 1 and k2 = 7 for channels 2 to 4 (symbol parameters)} -400 -560 0 0 0.3 0.3 {}
+T {Cascoded NMOS bank, 10 uA a unit (W 6 um, L 2 um), ratios k1 = 10 for channel 1 and k2 = 6 for channels 2 to 4 (symbol parameters)} -400 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -560 -480 0 0 {name=p1 lab=iref}
 C {opin.sym} -560 -440 0 0 {name=p2 lab=ibias1}
 C {opin.sym} -560 -420 0 0 {name=p3 lab=ibias2}
@@ -68,7 +68,7 @@ C {lab_pin.sym} -60 -30 0 1 {name=l9 lab=tail1}
 C {lab_pin.sym} -100 0 0 0 {name=l10 lab=iref}
 C {lab_pin.sym} -60 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -60 0 0 1 {name=l12 lab=vss}
-T {12 units, channel 1 flips Co in its slot} -20 -10 0 0 0.15 0.15 {}
+T {10 units, channel 1 flips Co in its slot} -20 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -80 -120 0 0 {name=MC1
 L=0.5
 W=6
@@ -105,7 +105,7 @@ C {lab_pin.sym} 160 -30 0 1 {name=l17 lab=tail2}
 C {lab_pin.sym} 120 0 0 0 {name=l18 lab=iref}
 C {lab_pin.sym} 160 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 160 0 0 1 {name=l20 lab=vss}
-T {7 units} 200 -10 0 0 0.15 0.15 {}
+T {6 units} 200 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -120 0 0 {name=MC2
 L=0.5
 W=6
@@ -142,7 +142,7 @@ C {lab_pin.sym} 380 -30 0 1 {name=l25 lab=tail3}
 C {lab_pin.sym} 340 0 0 0 {name=l26 lab=iref}
 C {lab_pin.sym} 380 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=l28 lab=vss}
-T {7 units} 420 -10 0 0 0.15 0.15 {}
+T {6 units} 420 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -120 0 0 {name=MC3
 L=0.5
 W=6
@@ -179,7 +179,7 @@ C {lab_pin.sym} 600 -30 0 1 {name=l33 lab=tail4}
 C {lab_pin.sym} 560 0 0 0 {name=l34 lab=iref}
 C {lab_pin.sym} 600 30 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 600 0 0 1 {name=l36 lab=vss}
-T {7 units} 640 -10 0 0 0.15 0.15 {}
+T {6 units} 640 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -120 0 0 {name=MC4
 L=0.5
 W=6
