@@ -204,7 +204,7 @@ proc ota_draw {} {
     # for the two output tracks. Five channel tracks run up the left side of
     # the widest row and three up the right side.
     set pitch 0.9                   ;# 0.4 um tracks, 0.5 um apart
-    set half_row [expr {1.5 + $gap + 2 * [ota_span 1 10]}]
+    set half_row [expr {1.5 + $gap + [ota_span 1.5 15] + [ota_span 1 10]}]
     set centre [expr {$half_row + 6 * $pitch}]
     set width [expr {$centre + $half_row + 4 * $pitch}]
     set bottom_ring 2.3             ;# ring inside the top of a 2.4 um vss strap
@@ -236,9 +236,10 @@ proc ota_draw {} {
     # Two output tracks leave between the nmos and pmos rows
     set row [expr {[ota_top casc_p] + 3.0}]
 
-    # PMOS cascodes M6 and M7, with M13 split in two halves outside them
-    ota_device pcasc_p pfet_01v8_lvt 8 1 10 [expr {$centre - 1.5 - [ota_span 1 10]}] $row
-    ota_device pcasc_n pfet_01v8_lvt 8 1 10 [expr {$centre + 1.5}] $row
+    # PMOS cascodes M6 and M7, with M13 split in two halves outside them.
+    # All three keep 8 um fingers, so the row has one height.
+    ota_device pcasc_p pfet_01v8_lvt 8 1.5 15 [expr {$centre - 1.5 - [ota_span 1.5 15]}] $row
+    ota_device pcasc_n pfet_01v8_lvt 8 1.5 15 [expr {$centre + 1.5}] $row
     ota_device ref_casc_a pfet_01v8_lvt 8 1 10 [expr {[ota_left pcasc_p] - $gap - [ota_span 1 10]}] $row
     ota_device ref_casc_b pfet_01v8_lvt 8 1 10 [expr {[ota_right pcasc_n] + $gap}] $row
 
@@ -249,7 +250,7 @@ proc ota_draw {} {
     ota_device fold pfet_01v8 10 1 32 [expr {$centre - [ota_span 1 32] / 2}] $row
     ota_device replica_fold pfet_01v8 10 1 1 [expr {[ota_right fold] + $gap}] $row
     ota_device replica_pcasc pfet_01v8_lvt 8 1 2 [expr {[ota_right replica_fold] + $gap}] $row
-    ota_device pcasc_diode pfet_01v8_lvt 1.3 1 1 [expr {[ota_left fold] - $gap - [ota_span 1 1]}] $row
+    ota_device pcasc_diode pfet_01v8_lvt 1.7 1 1 [expr {[ota_left fold] - $gap - [ota_span 1 1]}] $row
 
     set top_ring [ota_top fold]
     set height [expr {$top_ring + 2.4}]
@@ -374,13 +375,17 @@ proc ota_draw {} {
     set vbnc_casc [ota_gate_vias casc_n bottom {1 3 5}]
     ota_hwire metal2 [ota_gate casc_p 1] $right_vbnc $vbnc_casc
 
-    # PMOS cascodes: fold side outward, output side inward
+    # PMOS cascodes: fold side outward, output side inward. With 15 fingers
+    # the outer column is a fold column and the inner one an output column,
+    # so the even columns of pcasc_p and the odd ones of pcasc_n take the fold.
+    set even {0 2 4 6 8 10 12 14}
+    set odd {1 3 5 7 9 11 13 15}
     set fold_casc [ota_track pcasc_p 1.0]
-    ota_strap pcasc_p $fold_casc {0 2 4 6 8 10} $left_fold
-    ota_strap pcasc_n $fold_casc {0 2 4 6 8 10} {} $right_fold
+    ota_strap pcasc_p $fold_casc $even $left_fold
+    ota_strap pcasc_n $fold_casc $odd {} $right_fold
     set out_high [ota_track pcasc_p 3.0]
-    ota_strap pcasc_p $out_high {1 3 5 7 9} {} $out_p
-    ota_strap pcasc_n $out_high {1 3 5 7 9} $out_n
+    ota_strap pcasc_p $out_high $odd {} $out_p
+    ota_strap pcasc_n $out_high $even $out_n
 
     # Outputs: mirrored tracks down the centre, then out to the right edge
     set out_p_port [expr {[ota_top casc_p] + 1.0}]
@@ -399,9 +404,11 @@ proc ota_draw {} {
     set ibias_low [ota_track ref_casc_a 7.0]
     ota_strap ref_casc_a $ibias_low {1 3 5 7 9} $left_ibias
     ota_strap ref_casc_b $ibias_low {1 3 5 7 9} [ota_col ref_casc_a 9]
-    foreach name {ref_casc_a pcasc_p pcasc_n ref_casc_b} {
-        set vbpc_row [ota_bar $name top 1 10]
-        ota_gate_vias $name top {1 4 7 10}
+    # The cascode vias keep clear of the M19 and M21 gate drops
+    foreach {name fingers} {ref_casc_a {1 4 7 10} pcasc_p {1 5 8 11 15}
+            pcasc_n {1 5 8 11 15} ref_casc_b {1 4 7 10}} {
+        set vbpc_row [ota_bar $name top 1 [ota_get $name nf]]
+        ota_gate_vias $name top $fingers
     }
     ota_hwire metal2 $left_vbpc [ota_gate ref_casc_b 10] $vbpc_row
 

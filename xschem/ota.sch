@@ -108,9 +108,9 @@ C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1220 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M6
-W=80
-L=1
-nf=10
+W=120
+L=1.5
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,11 +125,11 @@ C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 1520 -30 0 1 {name=l23 lab=fold_p}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vdd}
-T {LVT, wide for a high fold pole} 1440 60 0 0 0.2 0.2 {}
+T {LVT, wide for a high fold pole, 1.5 um long for gain hot at 1.62 V} 1440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M7
-W=80
-L=1
-nf=10
+W=120
+L=1.5
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -144,6 +144,7 @@ C {lab_pin.sym} 20 290 0 1 {name=l25 lab=outn}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=fold_n}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
+T {as M6} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M8
 W=20
 L=0.5
@@ -255,7 +256,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l49 lab=ibias}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=vbpc}
 C {lab_pin.sym} 20 490 0 1 {name=l51 lab=ref_casc}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=vdd}
-T {twice M6, so M12 sees the fold Vds} -60 580 0 0 0.2 0.2 {}
+T {twice M6 in W/L, so M12 sees the fold Vds} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=M14
 W=10.0
 L=1
@@ -350,7 +351,7 @@ C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1520 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 520 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19
-W=1.3
+W=1.7
 L=1
 nf=1
 mult=1
@@ -367,7 +368,7 @@ C {lab_pin.sym} 20 810 0 1 {name=l73 lab=vbpc}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=vbpc}
 C {lab_pin.sym} 20 750 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vdd}
-T {narrow diode, fold Vds near 0.3 V} -60 840 0 0 0.2 0.2 {}
+T {narrow diode, 1.7 um wide to leave the long cascodes their Vds} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M20
 W=10.0
 L=1
