@@ -74,6 +74,10 @@ OPERATING_RANGE = [
 ]
 
 
+# The bank as it was before the model's ratios, from the whole sign-off then
+BEFORE = {"k1": 12, "k2": 7, "power_mw": 2.11, "taper_pct": 69.2, "run": "`make signoff` at b4329ae"}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -314,11 +318,25 @@ def document(run, values, slice_values, models):
             f"{slice_.load * 1e12:.2f} pF | {data['mux']['resistance']:.0f} Ohm | "
             f"{prediction[1] * 1e6:.1f} uV | {prediction[4] * 1e6:.1f} uV | {worst * 1e6:.1f} uV | "
             f"{max(float(v) for v in data['inl_lsb'].values()):.3f} LSB |")
+    power = dict(values["power"])["tt"]
+    taper = dict(values["taper_saving"])["tt"]
     lines += [
+        "",
+        "At ff_hot the transistors read below the model. After the longer PMOS cascodes, channel 4's slot "
+        "on transistors overshoots by about 5 uV and returns over some 100 ns, and near the read that "
+        "overshoot cancels part of the settling tail, which the model does not have.",
+        "",
+        "## Taper",
         "",
         f"At ss_cold the smallest mirror ratio that keeps the model's error within 125 uV is {smallest[1]:g} "
         f"for channel 1 and {smallest[4]:g} for channels 2 to 4, and the bank uses {design[1]:g} and "
-        f"{design[2]:g}.",
+        f"{design[2]:g}. Before the model set them, the bank used k1 = {BEFORE['k1']} and k2 = {BEFORE['k2']}.",
+        "",
+        "| bank | power at tt | tapered bank and OTAs against every channel at k1 | run |",
+        "|---|---|---|---|",
+        f"| k1 = {BEFORE['k1']}, k2 = {BEFORE['k2']} | {BEFORE['power_mw']} mW | {BEFORE['taper_pct']} % | "
+        f"{BEFORE['run']} |",
+        f"| k1 = {design[1]:g}, k2 = {design[2]:g} | {figure(power)} mW | {figure(taper)} % | this run |",
         "",
         "![settling against time](settling_time.png)",
         "",

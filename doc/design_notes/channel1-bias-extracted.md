@@ -13,3 +13,5 @@ With the layout that matches the schematic, extraction still adds capacitance wh
 | 120 uA (k1 = 12) | 4.2 uV |
 
 These come from the slice bench with the slice's own extraction (layout/extract.tcl). The frame bench reads channel 1 somewhat above the slice bench, and the mismatch rows and the crossings spread it further, so we took k1 = 12 and kept k2 = 7. That costs 40 uA of supply current. The stability rows keep 83 degrees or more at the new bias, the OTA keeps 63.2 dB of gain at the ends of the swing at ss_cold, and the taper bench reads 69.2% at tt (all schematic), so the tapered bank saves more than before.
+
+The error model later gave each channel's smallest ratio at ss_cold with the extracted slice (10 for channel 1, 6 for channels 2 to 4), and the bank now uses those. The whole sign-off stayed green at the lower ratios, so we took back the 40 uA and more. The README's section on the taper has the figures before and after.

@@ -33,7 +33,7 @@ In the layout the cascodes keep 8 um fingers, the same as the two halves of M13 
 
 ## Results
 
-Every figure below that is not in parentheses was run at commit 369c676. The crossings come from `signoff sim sweeps/crossings.toml ota_op` and `... stability`, and from `signoff sim sweeps/crossings_slice.toml slice`, each with `--corner sf_cold,fs_cold,sf_hot_low,fs_hot_low,ff_hot_low,ss_cold_low_rc,ff_hot_high_rc`. The slice is extracted, everything else is on the schematic.
+Every figure below that is not in parentheses was run at commit 323d797. The crossings come from `signoff sim sweeps/crossings.toml ota_op` and `... stability`, and from `signoff sim sweeps/crossings_slice.toml slice`, each with `--corner sf_cold,fs_cold,sf_hot_low,fs_hot_low,ff_hot_low,ss_cold_low_rc,ff_hot_high_rc`. The slice is extracted, everything else is on the schematic.
 
 | corner | gain | smallest Vds - Vdsat | differential phase margin | common-mode phase margin | slice settling |
 |---|---|---|---|---|---|
