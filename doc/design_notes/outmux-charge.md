@@ -13,3 +13,5 @@ The mux bench now closes the branch onto the converter load behind a real SHA in
 | ff_hot | 0.58 mV | 0.44 mV |
 
 These are mux bench runs on the schematic with the PMOS dummy at 6.5 um. The row mux_charge now holds the figure to the 2 mV share.
+
+The bank's lower ratios and the OTA's longer PMOS cascodes moved the split again. With the 6.5 um dummy the row read 1.14, 0.78 and 1.86 mV at tt, ss_cold and ff_hot (whole sign-off at 91cc707), and `make crossings` read 2.21 mV at fs_hot_low, over the 2 mV share. The step is odd in the signal (2.14 mV at +FS and -2.21 mV at -FS there), so the dummy still took back too little. With the PMOS dummy at 7.5 um the mux bench reads 0.24, 0.22 and 0.56 mV at tt, ss_cold and ff_hot, and 0.93 mV at fs_hot_low, the worst crossing (`signoff sim` of the mux bench on the schematic outmux, before the commit that made the change).
