@@ -153,35 +153,22 @@ within 0.12% of 120 uA and 70 uA at every crossing.
 The OTA's gain at the ends of the swing
 ---------------------------------------
 
-The OTA keeps 61 to 63 dB at the cold crossings but falls to 52 to 56 dB
-when the die is hot and the supply low. At fs_hot_low with outp at 1.05 V
-the PMOS cascode on outp has 10 mV less than its Vdsat, and the NMOS
-cascode on outn has under 1 mV to spare, while the fold source and the sink
-below them keep 0.16 to 0.17 V. The cascode biases come from narrow diodes
-in strong inversion. We think their Vgs rises with temperature faster than
-that of the wide cascodes, so at 85 C they squeeze the cascodes.
+The first crossings found the OTA at 52 to 56 dB when the die is hot and
+the supply low. At fs_hot_low with outp at 1.05 V the PMOS cascode on outp
+had 10 mV less than its Vdsat, while the fold source below it kept 0.16 to
+0.17 V. Two attempts left the gain short. Moving the cascode bias diodes
+alone (M19 at 1.3 to 3 um wide, M17 at 2 to 3 um long, schematic) brought
+the margins back but not the output resistance, and gave at best 55.9 dB at
+fs_hot_low. Lowering the bank's ratios to k1 = 10 and k2 = 6, which the
+model asked for, raised fs_hot_low to 56.8 dB (``make crossings`` at
+``7292a6f``).
 
-We tried moving the cascode biases (the PMOS bias diode M19 at 1.3, 1.6, 2
-and 3 um, the NMOS bias diode M17 at 2, 2.5 and 3 um long, ota_op at the
-three sign-off corners and the seven crossings, schematic). Every setting
-that brought the hot corners' margins above 40 mV still left their gain at
-56 to 58 dB, and the best of them (M19 at 1.6 um, M17 at 2.5 um) gave 58.0,
-55.9 and 56.9 dB at sf_hot_low, fs_hot_low and ff_hot_low. At 0.57 V of
-headroom the output resistance sets the gain there, so we expect longer
-cascodes or a longer input pair to be needed, which changes the drawn OTA.
-That has not been tried. The slice is
-left as drawn, and the three crossings stay listed in ``signoff/pending``.
-
-Part of the squeeze on the NMOS side comes from the noise repair. The
-longer CMFB sinks (16 by 2 um, for a lower gm/Id) need more Vdsat, and with
-the sink margin held near 0.12 V the NMOS cascode on outn went from 218 mV to
-134 mV of margin at ss_cold (ota_op, schematic, before and after the
-repair). A mend has to trade that headroom against the noise estimate,
-which stands at 130.3 uV at ff_hot against the 135 uV aimed at.
-
-The gain error that 52 dB implies is about 1.4 mV at full scale, above the
-1 mV share of the static budget but well inside the 5 mV function row. The
-sign-off corners themselves keep 63.2 dB or more.
+The third attempt lengthened the PMOS cascodes M6 and M7 from 80/1 um to
+120/1.5 um and widened their bias diode M19 to 1.7 um, in the schematic and
+the drawn slice. The gain is now at least 60.8 dB at every crossing
+(fs_hot_low), and the phase margins stay at 73.6 degrees or more. The note
+on the OTA's gain hot at the low supply in ``doc/design_notes`` has the
+figures at each corner.
 
 Simulation accuracy
 -------------------

@@ -12,7 +12,9 @@ runs (R10 to R15), and the plan for the drawn slice, the model and the logic
 by a reviewer who had no part in it (R16 to R20). Their figures come from
 the whole sign-off at commit b4329ae (``make signoff``), with the slice
 extracted in every bench that instances it, unless the row names another
-run.
+run. Figures marked ``91cc707`` come from the whole sign-off at that
+commit, after the bank took the model's ratios and the OTA its longer PMOS
+cascodes.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +58,9 @@ run.
        fails if overrun rises or busy does not pulse once a frame.
      - ``test_overrun_fails_the_bench`` and
        ``test_missing_busy_pulse_fails_the_bench``. The frame bench at tt,
-       ss_cold and ff_hot saw seven busy pulses and no overrun. The seq_tb
-       cases with a convert 99 and 100 cycles after an accepted one are
-       still open (seq_tb is not built).
+       ss_cold and ff_hot saw seven busy pulses and no overrun. seq_tb
+       checks a convert 99 and 100 cycles after an accepted one against its
+       cycle reference: 0 failures in the whole sign-off at ``91cc707``.
    * - R4
      - From a supply ramp the CMFB sense caps hold 0 V at the first hold,
        60 to 120 mV off, and a figure read at the convert edge hides it.
@@ -75,8 +77,9 @@ run.
      - Co of 1.5 pF between the outputs (3 pF a side for differential
        signals), k1 = 10 and k2 = 7.
      - taper bench: 78.0 % at tt, 78.1 % at ss_cold, 78.0 % at ff_hot. The
-       model's settling error against tail current is still open (the
-       model is not built).
+       model now sets the ratios from each channel's error against its
+       mirror ratio at ss_cold (k1 = 10, k2 = 6), and the taper bench reads
+       70.7 % at every corner at ``91cc707`` with 1.80 mW at tt.
    * - R6
      - The CI time left out the faults phase, and a bank fault caught only
        by the frame bench would add about 20 minutes.
@@ -84,8 +87,9 @@ run.
      - Faults aim at short rows only. Each bench's CPU time at tt is
        recorded in the README.
      - Bench times at tt on one thread are in the README. The timed whole
-       sign-off in a clean clone is in the README too. The four faults are
-       not planted yet, so their time is still open.
+       sign-off in a clean clone is in the README too. All four faults are
+       planted and aimed at short rows, and samux4's fault run took 336 s
+       in the whole sign-off at ``91cc707``.
    * - R7
      - sel[0] rises on the edge that drops trk, so en1 could close before
        p1p opens and put channel 4's old charge on channel 1 while it
@@ -192,17 +196,23 @@ run.
      - signoff refuses the sequencer's figures if its commands never read
        the netlist.
      - serious
-     - seq_tb is to co-simulate seq with phase_gen's transistors, and
-       seq_flow to take phase_gen's input capacitance as its loads.
-     - Open: seq_tb and seq_flow are not built, and their rows stand in
-       ``signoff/pending``.
+     - seq_tb co-simulates seq with phase_gen's transistors from the
+       netlist and checks p1p, p1, p2 and en1 to en4 against its reference,
+       and seq_flow measures phase_gen's input capacitance (2.1 fF on trk
+       and each sel) and sets it as the output loads.
+     - The five sequencer rows met in the whole sign-off at ``91cc707``: 0
+       failures, 0 unknown outputs, 0 routing violations, 0.271 ns and
+       0.123 ns of slack at the slow and fast corners. Fault seq_slot_short
+       fails sequencer_bench with 4136 failures.
    * - R18
      - No binding row can catch a circuit fault through the model.
      - serious
-     - The model is to print each channel's predicted settling error under
-       a project row of at most 125 uV, with its block runs biased from
-       bias_bank.
-     - Open: the model is not built, and it stands in ``signoff/pending``.
+     - The model prints each channel's predicted settling error under the
+       project row model_settling (at most 125 uV), with its block runs
+       biased from bias_bank's own outputs.
+     - model_settling met at 43.9, 88.7 and 31.1 uV in the whole sign-off
+       at ``91cc707``. Fault bank_channel1_unit (channel 1's mirror at one
+       unit) fails it with 454 to 481 mV predicted for channel 1.
    * - R19
      - The slice's configuration could not resolve the OTA and CMFB
        subcircuits.
