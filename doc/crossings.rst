@@ -57,11 +57,11 @@ every configuration in ``signoff/`` is run whole by CI.
 Results
 -------
 
-Every figure below comes from one ``make -j3 crossings`` at commit
-``fa64eb2``. The slice bench simulates the extracted slice, and so do the
-droop and mux benches, which instance the sha. Every other block is on its
-schematic. The pad's leakage row is judged at 85 C and 1.98 V at every
-corner, as the specification asks.
+Every figure below comes from one ``make -j 4 crossings`` at commit
+``2df9def``, the commit of the whole sign-off in the README. The slice bench
+simulates the extracted slice, and so do the droop and mux benches, which
+instance the sha. Every other block is on its schematic. The pad's leakage
+row is judged at 85 C and 1.98 V at every corner, as the specification asks.
 
 .. list-table::
    :header-rows: 1
@@ -87,33 +87,33 @@ corner, as the specification asks.
    * - ota
      - ota_op, ota_gain
      - 60 dB
-     - 52.3 dB
-     - fs_hot_low (also 56.3 dB at sf_hot_low and 54.4 dB at ff_hot_low)
-     - missed, listed
+     - 60.8 dB
+     - fs_hot_low
+     - met
    * - ota and cmfb
      - stability, stability_dm
      - 60 deg
-     - 82.7 deg
-     - ss_cold_low_rc
+     - 77.1 deg
+     - fs_hot_low
      - met
    * - ota and cmfb
      - stability, stability_cm
      - 45 deg
-     - 77.2 deg
+     - 73.6 deg
      - fs_cold
      - met
    * - sha
      - droop, droop
      - 125 uV
-     - 0.002 uV
-     - ss_cold_low_rc
+     - 0.006 uV
+     - fs_hot_low
      - met
    * - outmux
      - mux, mux_charge
      - 2 mV
-     - 1.95 mV
+     - 0.93 mV
      - fs_hot_low
-     - met, with little margin
+     - met
    * - phase_gen
      - phases, phase_p1p_lead
      - 0.5 ns
@@ -141,14 +141,16 @@ corner, as the specification asks.
    * - sha (extracted)
      - slice, settling_slice
      - 250 uV
-     - 10.2 uV
-     - ff_hot_high_rc
+     - 34.4 uV
+     - fs_hot_low
      - met
 
 The mux's on-resistance peaks at 1096 Ohm at ss_cold_low_rc. Its charge at
-the read is largest where the NMOS is slow and the PMOS fast, which fits a
-PMOS dummy sized at tt against a PMOS that carries more charge there. The bank's outputs stay
-within 0.12% of 120 uA and 70 uA at every crossing.
+the read is largest where the NMOS is slow and the PMOS fast (fs_hot_low).
+Before the PMOS dummies went from 6.5 to 7.5 um it reached 2.21 mV there,
+over its 2 mV share (``make crossings`` at ``91cc707``), see the note on the
+mux charge. The bank's outputs stay within 0.12% of 100 uA and 60 uA at
+every crossing.
 
 The OTA's gain at the ends of the swing
 ---------------------------------------

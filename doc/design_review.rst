@@ -12,9 +12,9 @@ runs (R10 to R15), and the plan for the drawn slice, the model and the logic
 by a reviewer who had no part in it (R16 to R20). Their figures come from
 the whole sign-off at commit b4329ae (``make signoff``), with the slice
 extracted in every bench that instances it, unless the row names another
-run. Figures marked ``91cc707`` come from the whole sign-off at that
-commit, after the bank took the model's ratios and the OTA its longer PMOS
-cascodes.
+run. Figures marked ``2df9def`` come from the whole sign-off at that
+commit, after the bank took the model's ratios, the OTA its longer PMOS
+cascodes and the mux its wider PMOS dummies.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ cascodes.
        ``test_missing_busy_pulse_fails_the_bench``. The frame bench at tt,
        ss_cold and ff_hot saw seven busy pulses and no overrun. seq_tb
        checks a convert 99 and 100 cycles after an accepted one against its
-       cycle reference: 0 failures in the whole sign-off at ``91cc707``.
+       cycle reference: 0 failures in the whole sign-off at ``2df9def``.
    * - R4
      - From a supply ramp the CMFB sense caps hold 0 V at the first hold,
        60 to 120 mV off, and a figure read at the convert edge hides it.
@@ -79,7 +79,7 @@ cascodes.
      - taper bench: 78.0 % at tt, 78.1 % at ss_cold, 78.0 % at ff_hot. The
        model now sets the ratios from each channel's error against its
        mirror ratio at ss_cold (k1 = 10, k2 = 6), and the taper bench reads
-       70.7 % at every corner at ``91cc707`` with 1.80 mW at tt.
+       70.7 % at every corner at ``2df9def`` with 1.80 mW at tt.
    * - R6
      - The CI time left out the faults phase, and a bank fault caught only
        by the frame bench would add about 20 minutes.
@@ -88,8 +88,8 @@ cascodes.
        recorded in the README.
      - Bench times at tt on one thread are in the README. The timed whole
        sign-off in a clean clone is in the README too. All four faults are
-       planted and aimed at short rows, and samux4's fault run took 336 s
-       in the whole sign-off at ``91cc707``.
+       planted and aimed at short rows, and samux4's fault run took 280 s
+       in the whole sign-off at ``2df9def``.
    * - R7
      - sel[0] rises on the edge that drops trk, so en1 could close before
        p1p opens and put channel 4's old charge on channel 1 while it
@@ -144,10 +144,11 @@ cascodes.
      - moderate
      - The mux bench now closes a branch onto the load behind a real SHA in
        hold, with phase_gen making the enables, and the PMOS dummy went from
-       9 um to 6.5 um. Full and half scale are in the outmux-charge note.
-     - row mux_charge (at most 2 mV): 0.86 mV at tt, 0.56 mV at ss_cold,
-       1.60 mV at ff_hot. At the crossings it reaches 1.95 mV at
-       fs_hot_low (``make crossings``).
+       9 um to 6.5 um, then to 7.5 um once the bank and the OTA changed.
+       Full and half scale are in the outmux-charge note.
+     - row mux_charge (at most 2 mV): 0.24 mV at tt, 0.22 mV at ss_cold,
+       0.56 mV at ff_hot at ``2df9def``. The crossings are in
+       ``doc/crossings.rst``.
    * - R12
      - The clamp diodes were 2 um by 2 um and could not clamp anything.
      - serious
@@ -200,7 +201,7 @@ cascodes.
        netlist and checks p1p, p1, p2 and en1 to en4 against its reference,
        and seq_flow measures phase_gen's input capacitance (2.1 fF on trk
        and each sel) and sets it as the output loads.
-     - The five sequencer rows met in the whole sign-off at ``91cc707``: 0
+     - The five sequencer rows met in the whole sign-off at ``2df9def``: 0
        failures, 0 unknown outputs, 0 routing violations, 0.271 ns and
        0.123 ns of slack at the slow and fast corners. Fault seq_slot_short
        fails sequencer_bench with 4136 failures.
@@ -210,9 +211,9 @@ cascodes.
      - The model prints each channel's predicted settling error under the
        project row model_settling (at most 125 uV), with its block runs
        biased from bias_bank's own outputs.
-     - model_settling met at 43.9, 88.7 and 31.1 uV in the whole sign-off
-       at ``91cc707``. Fault bank_channel1_unit (channel 1's mirror at one
-       unit) fails it with 454 to 481 mV predicted for channel 1.
+     - model_settling met at 45.4, 91.1 and 31.6 uV in the whole sign-off
+       at ``2df9def``. Fault bank_channel1_unit (channel 1's mirror at one
+       unit) fails it with 455 to 481 mV predicted for channel 1.
    * - R19
      - The slice's configuration could not resolve the OTA and CMFB
        subcircuits.

@@ -16,28 +16,28 @@ One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make signoff` at commit 91cc707 on 8 cores, which leaves them in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. Both configurations ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V. Mismatch rows hold over 30 fixed-seed samples at ss_cold. An empty cell is a corner at which the row is not judged.
+Every figure below comes from one whole sign-off run, `make signoff` at commit 2df9def on 8 cores, which leaves them in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. Both configurations ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V. Mismatch rows hold over 30 fixed-seed samples at ss_cold. An empty cell is a corner at which the row is not judged.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
-| function (worst \|read - input\|) | 5 mV | 0.91 | 0.47 | 1.65 | frame | extracted |
-| settling, channel 1 | 250 uV | 18.1 | 45.7 | 40.1 | frame | extracted |
-| settling, channel 2 | 250 uV | 34.8 | 78.1 | 25.3 | frame | extracted |
-| settling, channel 3 | 250 uV | 19.9 | 73.4 | 0.5 | frame | extracted |
-| settling, channel 4 | 250 uV | 32.7 | 76.3 | 22.6 | frame | extracted |
-| settling of the slice alone (sha configuration) | 250 uV | 18.3 | 27.3 | 40.5 | slice | extracted |
+| function (worst \|read - input\|) | 5 mV | 0.16 | 0.10 | 0.36 | frame | extracted |
+| settling, channel 1 | 250 uV | 17.5 | 48.1 | 39.8 | frame | extracted |
+| settling, channel 2 | 250 uV | 36.6 | 79.8 | 25.6 | frame | extracted |
+| settling, channel 3 | 250 uV | 20.7 | 75.3 | 0.1 | frame | extracted |
+| settling, channel 4 | 250 uV | 33.7 | 77.8 | 22.8 | frame | extracted |
+| settling of the slice alone (sha configuration) | 250 uV | 17.9 | 29.1 | 40.5 | slice | extracted |
 | power | 6 mW | 1.80 | | | frame | extracted |
 | droop over 400 ns | 125 uV | | | 0.002 | droop | extracted |
-| noise (estimate from .noise plus kT/C) | 150 uV rms | 126.4 | 120.7 | 132.1 | noise | schematic copy |
-| mismatch, channel 1, worst sample | 250 uV | | 164.0 | | mismatch | extracted |
-| mismatch, channel 4, worst sample | 250 uV | | 110.7 | | mismatch | extracted |
-| offset sigma, channel 1 | 3 mV | | 1.81 | | mismatch | extracted |
+| noise (estimate from .noise plus kT/C) | 150 uV rms | 126.1 | 120.5 | 131.8 | noise | schematic copy |
+| mismatch, channel 1, worst sample | 250 uV | | 169.1 | | mismatch | extracted |
+| mismatch, channel 4, worst sample | 250 uV | | 113.2 | | mismatch | extracted |
+| offset sigma, channel 1 | 3 mV | | 1.82 | | mismatch | extracted |
 | offset sigma, channel 4 | 3 mV | | 2.29 | | mismatch | extracted |
 | pad leakage | 2 nA | 0.046 | 0.046 | 0.046 | pad | schematic |
 | differential phase margin | 60 deg | 79.4 | 80.7 | 77.0 | stability | schematic copy |
 | common-mode phase margin | 45 deg | 76.1 | 74.9 | 76.6 | stability | schematic copy |
 | start-up common mode | 20 mV | 2.82 | 3.33 | 2.34 | startup | extracted |
-| model against transistors, channel 4 | 50 uV | 20.8 | 16.6 | 41.5 | model | model and extracted |
+| model against transistors, channel 4 | 50 uV | 21.0 | 17.3 | 41.6 | model | model and extracted |
 | sequencer bench failures | 0 | 0 | | | seq_tb | RTL, phase_gen schematic |
 | outputs unknown after reset | 0 | 0 | | | seq_tb | RTL |
 | routing violations | 0 | 0 | | | seq_flow | RTL through the flow |
@@ -50,9 +50,9 @@ The project's own rows come from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
-| settling predicted by the model, worst channel | 125 uV | 43.9 | 88.7 | 31.1 | model | model |
-| mux charge at the read | 2 mV | 1.14 | 0.78 | 1.86 | mux | extracted |
-| one channel driven 0.3 V beyond the rails, worst read | 5 mV | 0.90 | 0.42 | 3.31 | overrange | extracted |
+| settling predicted by the model, worst channel | 125 uV | 45.4 | 91.1 | 31.6 | model | model |
+| mux charge at the read | 2 mV | 0.24 | 0.22 | 0.56 | mux | extracted |
+| one channel driven 0.3 V beyond the rails, worst read | 5 mV | 0.36 | 0.76 | 2.53 | overrange | extracted |
 | pad core excursion with the pin 0.3 V beyond a rail | 350 mV | 300 | 300 | 300 | pad | schematic |
 | OTA gain at the ends of the swing | 60 dB | 67.4 | 65.4 | 66.8 | ota_op | schematic |
 | p1p leads p1 | 0.5 ns | 1.17 | 1.72 | 0.91 | phases | schematic |
@@ -70,9 +70,9 @@ The model gives, for each channel, the smallest mirror ratio that keeps its pred
 | bank | power at tt | tapered against untapered | settling worst, ss_cold | mismatch worst sample, channel 1 | run |
 |---|---|---|---|---|---|
 | k1 = 12, k2 = 7 | 2.11 mW | 69.2 % | 29.1 uV | 18.6 uV | `make signoff` at b4329ae |
-| k1 = 10, k2 = 6 | 1.80 mW | 70.7 % | 78.1 uV | 164.0 uV | `make signoff` at 91cc707 |
+| k1 = 10, k2 = 6 | 1.80 mW | 70.7 % | 79.8 uV | 169.1 uV | `make signoff` at 2df9def |
 
-The ratio of tapered to untapered current hardly moves, because both ratios came down together, but the bank and its OTAs draw 15% less. The second run also has the longer PMOS cascodes below.
+The ratio of tapered to untapered current hardly moves, because both ratios came down together, but the bank and its OTAs draw 15% less. The second run also has the OTA's longer PMOS cascodes and the mux's wider PMOS dummies.
 
 ## Running it
 
@@ -100,7 +100,7 @@ Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`)
 | cmfb | xschem/cmfb.sch | switched-capacitor CMFB, sense caps precharged to the nominal sink bias in track |
 | sha | xschem/sha.sch | flip-around SHA with bottom-plate sampling, Cs of four 0.75 pF units a side, Co of two 0.98 pF halves with swapped plates, LVT switches |
 | bias_bank | xschem/bias_bank.sch | wide-swing cascoded NMOS mirror, outputs k1 = 10 and three of k2 = 6 |
-| outmux | xschem/outmux.sch | four LVT transmission-gate pairs with load-side dummies (NMOS half size, PMOS 0.36 of the main device) |
+| outmux | xschem/outmux.sch | four LVT transmission-gate pairs with load-side dummies (NMOS half size, PMOS 0.42 of the main device) |
 | phase_gen | xschem/phase_gen.sch | non-overlapping p1p, p1, p2 and the slot enables `sel_k AND p2` |
 | samux4 | spice/samux4.spice | the top, with estimated wire loads on the long nets |
 | seq | rtl/seq.sv | slot sequencer (SystemVerilog), co-simulated in the frame bench through d_cosim and Icarus, and taken through the stock OpenROAD flow (flow/seq) |
@@ -165,8 +165,8 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 6.5 to 12.7 mV over the three corners against 2 mV |
-| bank_channel1_unit | samux4 | channel 1's mirror device in the bank left at one unit instead of k1 | model_settling, 454 to 481 mV predicted for channel 1 against 125 uV |
+| mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 5.9 to 11.3 mV over the three corners against 2 mV |
+| bank_channel1_unit | samux4 | channel 1's mirror device in the bank left at one unit instead of k1 | model_settling, 455 to 481 mV predicted for channel 1 against 125 uV |
 | seq_slot_short | samux4 | slot 2 of seq one cycle long | sequencer_bench, 4136 failures (4094 in Icarus, 42 in the co-simulation) |
 | cs_top_plate_open | sha | the Cs top-plate loop stops one column short, leaving two units open | lvs, 8 MIM devices in the layout against 6 |
 
