@@ -34,7 +34,7 @@ SOURCE = {
     "taper": "extracted",
     "mux": "extracted",
     "slice": "extracted",
-    "model": "model",
+    "model": "model, its transistor runs extracted",
     "noise": "schematic copy",
     "stability": "schematic copy",
     "pad": "schematic",

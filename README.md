@@ -89,7 +89,7 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 | `make layout-png` | redraws doc/sha_layout.png from the GDS |
 | `signoff sim signoff/samux4.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. The whole sign-off above took 12.6 minutes on 8 cores (71 minutes of CPU), of which samux4's spec check took 561 s and its fault run 142 s. `.ci/run` in a clean clone at commit 585495f, with an empty HOME, took 12.4 minutes on 8 cores (72 minutes of CPU) and ended SIGNOFF OPEN for samux4 and SIGNOFF PASS for sha. Each run draws and extracts the slice afresh, and its figures differ from the table by at most 1.1 uV in the settling rows and 0.001 mV in the static rows.
+Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. The whole sign-off above took 15.6 minutes on 8 cores (84 minutes of CPU), of which samux4's spec check took 615 s and its fault run 280 s. `.ci/run` in a clean clone at commit e4ff864, with an empty HOME and a read-only shared folder beside it, took 16.4 minutes on 8 cores (74 minutes of CPU). It passed all 48 tests and ended SIGNOFF PASS for both samux4 and sha, with every planted fault caught. Each run draws and extracts the slice afresh.
 
 ## Blocks
 

@@ -62,14 +62,14 @@ Every figure comes from the sign-off run named above. The source column says wha
 | stability_dm | at least 60 deg | 79.4 | 80.7 | 77 | stability | schematic copy |
 | stability_cm | at least 45 deg | 76.1 | 74.9 | 76.6 | stability | schematic copy |
 | startup | at most 20 mV | 2.82 | 3.33 | 2.34 | startup | extracted |
-| model_agreement | at most 50 uV | 21 | 17.3 | 41.6 | model | model |
+| model_agreement | at most 50 uV | 21 | 17.3 | 41.6 | model | model, its transistor runs extracted |
 | sequencer_bench | at most 0 | 0 |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_reset | at most 0 | 0 |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_route | at most 0 | 0 |  |  | seq_flow | RTL through the flow |
 | sequencer_slack_slow | at least 0 ns | 0.271 |  |  | seq_flow | RTL through the flow |
 | sequencer_slack_fast | at least 0 ns | 0.123 |  |  | seq_flow | RTL through the flow |
 | taper_saving (stretch) | at most 85 % | 70.7 | 70.7 | 70.7 | taper | extracted |
-| inl (stretch) | at most 0.5 LSB | 0.0167 | 0.0298 | 0.0269 | model | model |
+| inl (stretch) | at most 0.5 LSB | 0.0167 | 0.0298 | 0.0269 | model | model, its transistor runs extracted |
 | pad_overrange | at most 350 mV | 300.0 | 300.0 | 300.0 | pad | schematic |
 | mux_charge | at most 2 mV | 0.244 | 0.221 | 0.562 | mux | extracted |
 | overrange | at most 5 mV | 0.359 | 0.759 | 2.53 | overrange | extracted |
@@ -77,7 +77,7 @@ Every figure comes from the sign-off run named above. The source column says wha
 | phase_enable_order | at least 0 ns | 0.301 | 0.43 | 0.241 | phases | schematic |
 | phase_nonoverlap | at least 0.1 ns | 1 | 1.56 | 0.74 | phases | schematic |
 | ota_gain | at least 60 dB | 67.4 | 65.4 | 66.8 | ota_op | schematic |
-| model_settling | at most 125 uV | 45.4 | 91.1 | 31.6 | model | model |
+| model_settling | at most 125 uV | 45.4 | 91.1 | 31.6 | model | model, its transistor runs extracted |
 
 The drawn slice has its own configuration (sha), judged on its extracted layout.
 
