@@ -59,7 +59,7 @@ The project's own rows come from the same run.
 | en1 follows p2 | 0 ns | 0.30 | 0.43 | 0.24 | phases | schematic |
 | p1 and p2 apart | 0.1 ns | 1.00 | 1.56 | 0.74 | phases | schematic |
 
-The sha configuration has zero DRC errors in KLayout's and Magic's full rules and an LVS match (53 devices and 14 ports). `signoff/pending` is empty, and all four planted faults are caught in the same run (table under Faults).
+The sha configuration has zero DRC errors in KLayout's and Magic's full rules and an LVS match (53 devices and 14 ports). `signoff/pending` is empty, and all four planted faults are caught in the same run (table under Faults). `signoff run --release` on both configurations at commit cc8d9bb, whose circuit is that of 2df9def, also ended SIGNOFF PASS for samux4 (18 minutes on 8 cores) and for sha.
 
 The corners were also crossed outside CI (`make crossings`, doc/crossings.rst). Every block's short bench passes at sf and fs at 0 C and 1.62 V, sf, fs and ff at 85 C and 1.62 V, and ss and ff against the other end of R and C. A frame at ss_cold with reltol = 1e-5 and a 0.2 ns largest step (`make accuracy`, on the earlier bank and OTA) moved every settling figure by 0.12 uV or less.
 
