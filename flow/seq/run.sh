@@ -22,8 +22,9 @@ work=$(cd "$SIGNOFF_DIR" && pwd)/seq_flow
 rm -rf "$work"
 mkdir -p "$work/loads" "$work/flow"
 
-# Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb.
-TMPDIR=$(mktemp -d /tmp/seq.XXXXXX)
+# Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb, so the
+# folder is made in the system's default temporary folder, whatever TMPDIR says.
+TMPDIR=$(env -u TMPDIR mktemp -d -t seq.XXXXXX)
 export TMPDIR
 trap 'rm -rf "$TMPDIR"' EXIT
 
