@@ -2,7 +2,7 @@
 
 * supply and reference, ramped together for the start-up run
 Vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
-Iref vdd iref dc 10u pwl(0 0 2u 10u)
+Iref vdd iref dc {iref} pwl(0 0 2u {iref})
 
 * bank with its outputs on a swept source
 Vsweep sweep 0 0
@@ -14,7 +14,7 @@ Vm4 out o4 0
 xswept iref o1 o2 o3 o4 vdd 0 bias_bank
 
 * second bank loaded by OTA-like PMOS references
-Iref2 vdd iref2 dc 10u pwl(0 0 2u 10u)
+Iref2 vdd iref2 dc {iref} pwl(0 0 2u {iref})
 xloaded iref2 l1 l2 l3 l4 vdd 0 bias_bank
 Vl1 load1 l1 0
 Vl2 load2 l2 0

@@ -1,6 +1,7 @@
 * SHA droop in hold with the output mux closed onto the converter load
 
-.param ibias_value=100u
+.include ../spice/bank_ratios.inc
+.param ibias_value={k1*iref}
 .param tr=0.3n
 .param t_hold=20n
 

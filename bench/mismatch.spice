@@ -4,7 +4,7 @@ Vdd vdd_src 0 PWL(0 0 300n {vdd})
 Rdd vdd_src vdd 0.5
 Vcm vcm_src 0 0.8
 Rcm vcm_src vcm 50
-Iref vdd iref PWL(0 0 300n 10u)
+Iref vdd iref PWL(0 0 300n {iref})
 Rref vdd iref 10Meg
 
 * channel 1 at +FS, channel 4 at -FS, through the front end and pads

@@ -1,6 +1,7 @@
 * samux4 output mux: on-resistance, and charge at the read instant behind an SHA in hold
 
-.param ibias_value=100u
+.include ../spice/bank_ratios.inc
+.param ibias_value={k1*iref}
 .param level=0.5
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 0.8

@@ -1,6 +1,8 @@
 * SHA noise in hold with the output mux and the converter load
 
-.param ibias_value=100u
+.include ../spice/bank_ratios.inc
+.param channel=1
+.param ibias_value={(channel == 1 ? k1 : k2)*iref}
 .param load_on=1
 
 .include sha_hold.inc
@@ -19,8 +21,8 @@ set num_threads=1
 set worst = -1
 set poly_ok = 1
 
-foreach bias 100u 60u
-  alterparam ibias_value = $bias
+foreach channel 1 4
+  alterparam channel = $channel
   reset
   op
   let kt = 1.380649e-23*(v(temperature) + 273.15)
@@ -35,7 +37,7 @@ foreach bias 100u 60u
   let total_uv = sqrt(hold_v2 + sampled_v2)*1e6
   let hold_uv = onoise_total*1e6
   let sampled_uv = sqrt(sampled_v2)*1e6
-  echo estimate at ibias $bias: hold $&hold_uv uV rms from .noise at the load, 1 kHz to 10 GHz, sampled 2kT/Cs $&sampled_uv uV rms, total $&total_uv uV rms
+  echo estimate at channel $channel: hold $&hold_uv uV rms from .noise at the load, 1 kHz to 10 GHz, sampled 2kT/Cs $&sampled_uv uV rms, total $&total_uv uV rms
 
   * Contributions by block
   * A device vector that is missing means a cell changed, so the bench stops rather than
@@ -79,13 +81,13 @@ foreach bias 100u 60u
       let pad_v2 = pad_v2 + term^2
     end
     if term <= 0
-      echo poly resistor $resistor shows no noise at ibias $bias
+      echo poly resistor $resistor shows no noise at channel $channel
       set poly_ok = 0
     end
   end
 
   if missing > 0
-    echo $&missing device noise vectors are missing at ibias $bias
+    echo $&missing device noise vectors are missing at channel $channel
     quit 1
   end
   let rest_v2 = hold_v2 - mux_v2 - ota_v2 - pad_v2
@@ -96,7 +98,7 @@ foreach bias 100u 60u
   let mux_uv = sqrt(mux_v2)*1e6
   let ota_uv = sqrt(ota_v2)*1e6
   let rest_uv = sqrt(rest_v2)*1e6
-  echo hold noise at the load by block at ibias $bias, uV rms
+  echo hold noise at the load by block at channel $channel, uV rms
   echo   pad resistors $&pad_uv
   echo   mux switches $&mux_uv
   echo   OTA $&ota_uv

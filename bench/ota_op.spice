@@ -1,6 +1,7 @@
 * OTA operating point at the ends of the output swing
 
-.param ibias_value=100u
+.include ../spice/bank_ratios.inc
+.param ibias_value={k1*iref}
 .param swing=1
 .param outp_target={0.8 + 0.25*swing}
 .param outn_target={0.8 - 0.25*swing}

@@ -8,7 +8,7 @@ Rdd vdd_src vdd 0.5
 Vcm vcm_src 0 PWL(0 0 200n 0.8)
 Rcm vcm_src vcm 50
 Ccm vcm 0 2p
-Iref vdd iref PWL(0 0 200n 10u)
+Iref vdd iref PWL(0 0 200n {iref})
 Rref vdd iref 10Meg
 Cref iref 0 50f
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1

@@ -1,5 +1,6 @@
 * slice: channel 1's slot through its mux branch, against the slot extended by 400 ns
 
+.include ../spice/bank_ratios.inc
 .param extend=0
 .param hold1=50n hold2=300n slot=90n edge=0.2n
 .param track2={hold1 + slot + 10n}
@@ -9,9 +10,9 @@ Rcm vcm_src vcm 50
 Ccm vcm 0 2p
 
 * Channel 1's bank output, and the bank output of the SHA that loads the converter first
-Ib1 ibias1 0 100u
+Ib1 ibias1 0 {k1*iref}
 Rib1 ibias1 0 5Meg
-Ib2 ibias2 0 60u
+Ib2 ibias2 0 {k2*iref}
 Rib2 ibias2 0 5Meg
 
 * Full scale on channel 1, the opposite on the other SHA, each through the

@@ -1,6 +1,8 @@
 * SHA loop gain in hold, differential and common-mode loops
 
-.param ibias_value=100u
+.include ../spice/bank_ratios.inc
+.param channel=1
+.param ibias_value={(channel == 1 ? k1 : k2)*iref}
 .param load_on=1
 
 .include sha_hold.inc
@@ -21,9 +23,9 @@ set dm_worst = 1000
 set cm_worst = 1000
 set failures = 0
 
-foreach bias 100u 60u
+foreach channel 1 4
   foreach load 1 0
-    alterparam ibias_value = $bias
+    alterparam channel = $channel
     alterparam load_on = $load
     reset
 
@@ -101,7 +103,7 @@ foreach bias 100u 60u
     end
     let dm_dc_db = dm_db[0]
     let cm_dc_db = cm_db[0]
-    echo case ibias $bias load $load: dm $&dm_dc_db dB, ugf $&dm_ugf Hz, pm $&dm_pm deg; cm $&cm_dc_db dB, ugf $&cm_ugf Hz, pm $&cm_pm deg
+    echo case channel $channel load $load: dm $&dm_dc_db dB, ugf $&dm_ugf Hz, pm $&dm_pm deg; cm $&cm_dc_db dB, ugf $&cm_ugf Hz, pm $&cm_pm deg
     if dm_pm < $dm_worst
       set dm_worst = "$&dm_pm"
     end

@@ -6,7 +6,7 @@ Vdd vdd_src 0 PWL(0 0 1u {vdd})
 Rdd vdd_src vdd 0.5
 Vcm vcm_src 0 PWL(0 0 1u 0.8)
 Rcm vcm_src vcm 50
-Iref vdd iref PWL(0 0 1u 10u)
+Iref vdd iref PWL(0 0 1u {iref})
 Rref vdd iref 10Meg
 
 * inputs at +FS on channel 1, mid-scale elsewhere

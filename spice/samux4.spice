@@ -1,5 +1,7 @@
 * samux4: four flip-around SHAs behind one transmission-gate mux
 
+.include bank_ratios.inc
+
 .subckt samux4 in1p in1n in2p in2n in3p in3n in4p in4n outp outn vcm iref
 + trk sel1 sel2 sel3 sel4 vdd vss
 
@@ -14,7 +16,7 @@ xpad4p in4p core4p vdd vss pad
 xpad4n in4n core4n vdd vss pad
 
 * tapered bias: channel 1 at k1, channels 2 to 4 at k2
-xbank iref ibias1 ibias2 ibias3 ibias4 vdd vss bias_bank
+xbank iref ibias1 ibias2 ibias3 ibias4 vdd vss bias_bank k1={k1} k2={k2}
 
 * sample-and-hold channels, all the same cell
 xsha1 core1p core1n hold1p hold1n vcm ibias1 p1p p1pb p1 p1b p2 p2b vdd vss sha
