@@ -16,7 +16,7 @@ DECKS = ROOT / "bench" / "model"
 
 # Channel 1 is biased from the bank's output 1, and 2 to 4 from outputs like
 # output 4, which stands for them.
-RATIOS = {1: [6, 7, 8, 9, 10, 11, 12, 13, 14], 4: [3, 4, 5, 6, 7, 8, 9, 10]}
+RATIOS = {1: list(range(8, 19)), 4: list(range(4, 13))}
 # The two lower biases of the comparison are put where the model expects these
 # multiples of the design point's error, kept between the floor and 200 uV
 COMPARISON_STEPS = [(1.4, 40e-6), (2.0, 80e-6)]
@@ -410,14 +410,15 @@ def run_noise(work, header, netlist):
     """The noise bench's .noise in hold, by block, at the bias with more hold noise"""
     body = (ROOT / "bench" / "noise.spice").read_text().split("\n", 1)[1]
     body = body.replace(".include sha_hold.inc", f".include {ROOT / 'bench' / 'sha_hold.inc'}")
+    body = body.replace(".include ../spice/bank_ratios.inc", f".include {ROOT / 'spice' / 'bank_ratios.inc'}")
     text = run_deck("noise", body, work, header, netlist)
-    estimates = numbers(text, rf"^estimate at ibias \S+ hold {NUMBER} uV rms .* sampled 2kT/Cs {NUMBER} "
+    estimates = numbers(text, rf"^estimate at channel \S+ hold {NUMBER} uV rms .* sampled 2kT/Cs {NUMBER} "
                               rf"uV rms,? total {NUMBER} uV rms")
     blocks = {}
     for name in ("pad resistors", "mux switches", "OTA", "the rest"):
         blocks[name] = [v for (v,) in numbers(text, rf"^{re.escape(name)}\b.*? {NUMBER}\s*$")]
         if len(blocks[name]) != len(estimates):
-            raise ModelError(f"the noise run gave {name} {len(blocks[name])} times for {len(estimates)} biases")
+            raise ModelError(f"the noise run gave {name} {len(blocks[name])} times for {len(estimates)} channels")
     worst = max(range(len(estimates)), key=lambda i: estimates[i][0])
     return {
         "hold_uv": estimates[worst][0],

@@ -8,7 +8,7 @@
 * bank at the ratio on both outputs; the OTA takes output 1 or 4, and the other
 * output sinks from the supply
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}
 xbank iref ibias1 ibias_unused2 ibias_unused3 ibias4 vdd 0 bias_bank k1={ratio} k2={ratio}
 Rtake1 ibias1 ibias 'output == 1 ? 1m : 1e12'
 Rtake4 ibias4 ibias 'output == 4 ? 1m : 1e12'

@@ -10,7 +10,7 @@ Rcm vcm_src vcm 50
 Ccm vcm 0 2p
 
 * bank at k_slot: channel 4, and channel 3 that loads the converter before it
-Iref vdd iref 10u
+Iref vdd iref {iref}
 xbank iref ibias_unused1 ibias_unused2 ibias_load ibias_dut vdd 0 bias_bank k2={k_slot}
 Rdummy1 ibias_unused1 vdd 1k
 Rdummy2 ibias_unused2 vdd 1k
