@@ -72,21 +72,23 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-png extract
 layout: build/layout/sha.gds
 
-# Magic exits 0 after a Tcl error, so the GDS is removed first and must be there afterwards.
+# Magic exits 0 after a Tcl error, so its output is removed first and must be
+# there afterwards. Its console output goes to a log beside it.
 build/layout/sha.gds: layout/sha.tcl layout/ota.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl < /dev/null
-	@test -s $@ || { echo "magic wrote no $@" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl < /dev/null > build/layout/sha.log 2>&1
+	@test -s $@ || { tail -20 build/layout/sha.log >&2; echo "magic wrote no $@, see build/layout/sha.log" >&2; exit 1; }
 
-# Own extraction of the slice, which both configurations simulate
+# Own extraction of the slice, which both configurations simulate: Magic's flat
+# netlist with its parallel fingers merged
 extract: build/layout/sha_extracted.spice
 
-build/layout/sha_extracted.spice: build/layout/sha.gds layout/extract.tcl
-	rm -f build/layout/sha_merged.spice
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
-	@test -s build/layout/sha_merged.spice || { echo "magic wrote no netlist" >&2; exit 1; }
-	sed -E 's/ M=([0-9]+)/ mult=\1 m=\1/' build/layout/sha_merged.spice > $@
+build/layout/sha_extracted.spice: build/layout/sha.gds layout/extract.tcl samux4/merge_fingers.py
+	rm -f build/layout/sha_flat.spice $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/sha_flat.spice || { tail -20 build/layout/extract.log >&2; echo "magic wrote no netlist, see build/layout/extract.log" >&2; exit 1; }
+	python3 -m samux4.merge_fingers build/layout/sha_flat.spice $@
 
 layout-png: build/layout/sha.gds
 	$${PYTHON_EXE:-python3} layout/plot_layout.py $< doc/sha_layout.png
