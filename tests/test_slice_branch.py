@@ -38,7 +38,8 @@ def comparable(devices):
     rows = []
     for device in devices:
         model, nodes, sizes = normalised(device, True)
-        rows.append((model, nodes, tuple(sorted((k, round(v, 4)) for k, v in sizes.items() if k != "mult" and k != "m"))))
+        sizes = {"mult": 1.0, "m": 1.0, **sizes}
+        rows.append((model, nodes, tuple(sorted((k, round(v, 4)) for k, v in sizes.items()))))
     return sorted(rows)
 
 
@@ -61,6 +62,19 @@ def test_resized_dummy_is_caught(texts):
     resized = bench.replace("W=7.5", "W=9", 1)
     assert resized != bench
     assert comparable(bench_branch(resized)) != comparable(outmux_branch(netlist))
+
+
+def test_multiplied_device_is_caught(texts):
+    netlist, bench = texts
+    doubled = bench.replace("W=7.5 nf=1", "W=7.5 nf=1 m=2", 1)
+    assert doubled != bench
+    assert comparable(bench_branch(doubled)) != comparable(outmux_branch(netlist))
+
+
+def test_missing_multiplier_counts_as_one():
+    plain = [("xm1", ["a", "b", "c", "d"], "nfet", {"w": "1", "l": "0.15"})]
+    written = [("xm1", ["a", "b", "c", "d"], "nfet", {"w": "1", "l": "0.15", "mult": "1", "m": "1"})]
+    assert comparable(plain) == comparable(written)
 
 
 def test_missing_branch_fails():
