@@ -42,3 +42,16 @@ To see channel 1's own figure at the slow corners, a copy of the bench with the 
 | ff_hot | 24.9 | 0.2 |
 
 With the junction area counted once, ff_hot falls from 24.9 to 1.2 uV (0.2 uV in the copy), and the slow corners settle somewhat worse than before. At 8.5 uA the slice misses the 250 uV row at ss_cold and ss_hot on either netlist, so the slow-corner failure comes from the lower reference current and not from the extraction. It needs a change of bias or of the OTA, and a slice bench whose second slice can reach the full scale in its slot.
+
+## Frame bench on the new netlist
+
+The frame bench at tt on one thread (`/usr/bin/time -v signoff sim -j 1 signoff/samux4.toml frame --corner tt`, commit 7b50e67) took 545 s of user time and 7 s of system time, 9 minutes 20 seconds in all, within the bench's 15 minutes. The sha ran from its extracted layout and the other blocks from their schematics.
+
+| figure | tt |
+|---|---|
+| function (worst \|read - input\|) | 0.52 mV |
+| settling, channel 1 | 16.6 uV |
+| settling, channel 2 | 45.1 uV |
+| settling, channel 3 | 44.9 uV |
+| settling, channel 4 | 45.3 uV |
+| power | 1.80 mW |
