@@ -45,7 +45,7 @@ With the junction area counted once, ff_hot falls from 24.9 to 1.2 uV (0.2 uV in
 
 ## Frame bench on the new netlist
 
-The frame bench at tt on one thread (`/usr/bin/time -v signoff sim -j 1 signoff/samux4.toml frame --corner tt`, commit 7b50e67) took 545 s of user time and 7 s of system time, 9 minutes 20 seconds in all, within the bench's 15 minutes. The sha ran from its extracted layout and the other blocks from their schematics.
+The frame bench at tt on one thread (`/usr/bin/time -v signoff sim -j 1 signoff/samux4.toml frame --corner tt`, extraction of commit de58c01) took 545 s of user time and 7 s of system time, 9 minutes 20 seconds in all, within the bench's 15 minutes. The sha ran from its extracted layout and the other blocks from their schematics.
 
 | figure | tt |
 |---|---|
