@@ -19,7 +19,9 @@ from samux4.model_bench import build_slice  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+TAPER_CORNER = "ss_hot"
+COLORS = ("tab:blue", "tab:orange", "tab:purple", "tab:green")
 TIME_POINTS = 90
 
 # What each bench simulates. The sha runs from its extracted layout wherever a
@@ -48,7 +50,7 @@ PORTS = [
     ("in1p, in1n ... in4p, in4n", "analog in", "channel inputs, 0.55 to 1.05 V a side"),
     ("outp, outn", "analog out", "to the converter's 1 pF a side sampling capacitors"),
     ("vcm", "analog in", "0.80 V common-mode reference"),
-    ("iref", "analog in", "10 uA bias reference current, into the pin"),
+    ("iref", "analog in", "bias reference current into the pin, 10 uA nominal, 8.5 to 11.5 uA"),
     ("trk", "digital in", "high in track, low in hold"),
     ("sel1 ... sel4", "digital in", "mux slot enables, at most one high"),
     ("vdd, vss", "supply", "1.62 to 1.98 V"),
@@ -68,14 +70,14 @@ OPERATING_RANGE = [
     ("temperature", "0 to 85 C"),
     ("input, each side", "0.55 to 1.05 V, 1 V peak-to-peak differential full scale"),
     ("vcm", "0.80 V"),
-    ("iref", "10 uA"),
+    ("iref", "8.5 to 11.5 uA (10 uA nominal)"),
     ("converter load", "1 pF a side"),
     ("frame", "1 us or longer (100 cycles of the 100 MHz clock), four 90 ns slots"),
 ]
 
 
-# The bank as it was before the model's ratios, from the whole sign-off then
-BEFORE = {"k1": 12, "k2": 7, "power_mw": 2.11, "taper_pct": 69.2, "run": "`make signoff` at b4329ae"}
+# The bank as it was before the corners carried iref, from the whole sign-off then
+BEFORE = {"k1": 10, "k2": 6, "power_mw": 1.80, "taper_pct": 70.7, "run": "`make signoff` at 2df9def"}
 
 
 class DatasheetError(Exception):
@@ -122,10 +124,10 @@ def figure(value):
 
 
 def row_cells(row, values):
-    """tt, ss_cold and ff_hot, or the statistic of a mismatch row"""
+    """One cell a corner, or the statistic of a mismatch row"""
     found = values.get(row["name"], [])
     if not found:
-        return ["not run"] * 3
+        return ["not run"] * len(CORNERS)
     cells = []
     for corner in CORNERS:
         at_corner = [(where, v) for where, v in found if re.split(r"[ ,]", where)[0] == corner]
@@ -152,8 +154,8 @@ def limit_text(row):
 
 
 def results_table(config, values):
-    lines = ["| row | limit | tt | ss_cold | ff_hot | bench | source |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | bench | source |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in read_rows(config):
         bench = row["figure"].split(".")[0]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
@@ -186,7 +188,7 @@ def plot_settling_time(data, path):
     axis.set_xlabel("time from the slot's phase edge (ns)")
     axis.set_ylabel("differential error at the load (uV)")
     axis.set_ylim(1, 1e6)
-    axis.set_title("Settling at ss_cold, model from block runs, extracted slice")
+    axis.set_title(f"Settling at {TAPER_CORNER}, model from block runs, extracted slice")
     axis.legend(fontsize=7)
     axis.grid(True, which="both", linewidth=0.3)
     figure_.tight_layout()
@@ -196,7 +198,7 @@ def plot_settling_time(data, path):
 
 def plot_settling_bias(models, path):
     figure_, axis = plt.subplots(figsize=(6, 3.6))
-    for corner, color in zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")):
+    for corner, color in zip(CORNERS, COLORS):
         data = models[corner]
         errors = data["errors_by_ratio"]["4"]
         ratios = sorted(float(r) for r in errors)
@@ -207,7 +209,7 @@ def plot_settling_bias(models, path):
         axis.semilogy(ratios, [points[f"{r:g}"]["transistors"] * 1e6 for r in ratios], "o", color=color,
                       label=f"transistors, {corner}")
     axis.axhline(125, color="red", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("mirror ratio of channel 4 (x 10 uA)")
+    axis.set_xlabel("mirror ratio of channel 4 (x iref)")
     axis.set_ylabel("settling error (uV)")
     axis.set_title("Channel 4 settling against bias")
     axis.legend(fontsize=7, ncol=2)
@@ -242,7 +244,7 @@ def main():
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
-    plot_settling_time(models["ss_cold"], DOC / "settling_time.png")
+    plot_settling_time(models[TAPER_CORNER], DOC / "settling_time.png")
     plot_settling_bias(models, DOC / "settling_bias.png")
     plot_noise(models["ff_hot"], DOC / "noise_blocks.png")
     (DOC / "datasheet.md").write_text(document(run, values, slice_values, models))
@@ -250,8 +252,8 @@ def main():
 
 
 def document(run, values, slice_values, models):
-    design = {int(k): v for k, v in models["ss_cold"]["design_ratio"].items()}
-    smallest = {int(k): v for k, v in models["ss_cold"]["smallest_ratio"].items()}
+    design = {int(k): v for k, v in models[TAPER_CORNER]["design_ratio"].items()}
+    smallest = {int(k): v for k, v in models[TAPER_CORNER]["smallest_ratio"].items()}
     lines = [
         "# samux4 datasheet",
         "",
@@ -262,7 +264,7 @@ def document(run, values, slice_values, models):
         "Four flip-around SHAs sample together on a convert, and a transmission-gate mux hands each "
         "held value to the converter's 1 pF a side in its own 90 ns slot. A tapered bias bank gives "
         f"channel 1 a mirror ratio of k1 = {design[1]:g} and channels 2 to 4 a ratio of k2 = {design[2]:g} "
-        "of the 10 uA reference, because channel 1 must flip around within its slot while the others "
+        "of the reference current iref, because channel 1 must flip around within its slot while the others "
         "have flipped already.",
         "",
         "## Ports",
@@ -308,29 +310,33 @@ def document(run, values, slice_values, models):
         "| corner | feedback factor | self capacitance | load | mux | channel 1 | channels 2 to 4 | agreement | INL |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
+    agreement = {}
     for corner in CORNERS:
         data = models[corner]
         slice_, _ = slice_and_ota(data, 4, design[4])
         prediction = {int(k): v for k, v in data["prediction"].items()}
         worst = max(abs(p["model"] - p["transistors"]) for p in data["comparison"].values())
+        agreement[corner] = worst
         lines.append(
             f"| {corner} | {slice_.feedback_factor:.3f} | {slice_.self_capacitance * 1e12:.2f} pF | "
             f"{slice_.load * 1e12:.2f} pF | {data['mux']['resistance']:.0f} Ohm | "
             f"{prediction[1] * 1e6:.1f} uV | {prediction[4] * 1e6:.1f} uV | {worst * 1e6:.1f} uV | "
             f"{max(float(v) for v in data['inl_lsb'].values()):.3f} LSB |")
+    worst_corner = max(agreement, key=agreement.get)
     power = dict(values["power"])["tt"]
     taper = dict(values["taper_saving"])["tt"]
     lines += [
         "",
-        "At ff_hot the transistors read below the model. After the longer PMOS cascodes, channel 4's slot "
-        "on transistors overshoots by about 5 uV and returns over some 100 ns, and near the read that "
-        "overshoot cancels part of the settling tail, which the model does not have.",
+        f"The largest difference between the model and channel 4's slot on transistors is "
+        f"{agreement[worst_corner] * 1e6:.1f} uV, at {worst_corner}.",
         "",
         "## Taper",
         "",
-        f"At ss_cold the smallest mirror ratio that keeps the model's error within 125 uV is {smallest[1]:g} "
-        f"for channel 1 and {smallest[4]:g} for channels 2 to 4, and the bank uses {design[1]:g} and "
-        f"{design[2]:g}. Before the model set them, the bank used k1 = {BEFORE['k1']} and k2 = {BEFORE['k2']}.",
+        f"At {TAPER_CORNER} (ss, 1.62 V, 85 C, iref 8.5 uA) the smallest mirror ratio that keeps the model's "
+        f"error within 125 uV is {smallest[1]:g} for channel 1 and {smallest[4]:g} for channels 2 to 4. The "
+        f"bank uses {design[1]:g} and {design[2]:g}, which leaves room for its own ratio mismatch "
+        f"(see the README's Taper section). Before the corners carried the reference current, the bank used "
+        f"k1 = {BEFORE['k1']} and k2 = {BEFORE['k2']}.",
         "",
         "| bank | power at tt | tapered bank and OTAs against every channel at k1 | run |",
         "|---|---|---|---|",
