@@ -225,7 +225,7 @@ proc ota_draw {} {
     # cmref replica M22 and M23, and the cascode bias diode M17
     ota_device replica_casc nfet_01v8 4 0.5 1 [expr {[ota_right pair] + $gap}] $row
     ota_device replica_sink nfet_01v8 1.6 2 2 [expr {[ota_right replica_casc] + $gap}] $row
-    ota_device casc_diode nfet_01v8 1 3 1 [expr {[ota_right replica_sink] + $gap}] $row
+    ota_device casc_diode nfet_01v8 1 2.7 1 [expr {[ota_right replica_sink] + $gap}] $row
 
     set row [expr {[ota_top pair] + $gap}]
 
@@ -250,7 +250,7 @@ proc ota_draw {} {
     ota_device fold pfet_01v8 10 1 32 [expr {$centre - [ota_span 1 32] / 2}] $row
     ota_device replica_fold pfet_01v8 10 1 1 [expr {[ota_right fold] + $gap}] $row
     ota_device replica_pcasc pfet_01v8_lvt 8 1 2 [expr {[ota_right replica_fold] + $gap}] $row
-    ota_device pcasc_diode pfet_01v8_lvt 1.7 1 1 [expr {[ota_left fold] - $gap - [ota_span 1 1]}] $row
+    ota_device pcasc_diode pfet_01v8_lvt 1.4 1 1 [expr {[ota_left fold] - $gap - [ota_span 1 1]}] $row
 
     set top_ring [ota_top fold]
     set height [expr {$top_ring + 2.4}]

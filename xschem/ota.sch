@@ -315,7 +315,7 @@ C {lab_pin.sym} 920 490 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 920 520 0 1 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M17
 W=1
-L=3
+L=2.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1220 490 0 1 {name=l65 lab=vbnc}
 C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=vbnc}
 C {lab_pin.sym} 1220 550 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 520 0 1 {name=l68 lab=vss}
-T {long diode, sink Vds near 0.25 V} 1140 580 0 0 0.2 0.2 {}
+T {long diode, 2.7 um long to share the bottom of the swing between the sinks and the NMOS cascodes} 1140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=M18
 W=8.0
 L=1
@@ -351,7 +351,7 @@ C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1520 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 520 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19
-W=1.7
+W=1.4
 L=1
 nf=1
 mult=1
@@ -368,7 +368,7 @@ C {lab_pin.sym} 20 810 0 1 {name=l73 lab=vbpc}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=vbpc}
 C {lab_pin.sym} 20 750 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vdd}
-T {narrow diode, 1.7 um wide to leave the long cascodes their Vds} -60 840 0 0 0.2 0.2 {}
+T {narrow diode, 1.4 um wide to share the top headroom between the fold sources and the long cascodes} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M20
 W=10.0
 L=1
