@@ -96,7 +96,7 @@ clean:
 
 # Crossings and the accuracy run are sweeps outside CI, recorded in doc/crossings.rst.
 # A run that fails keeps its log and its exit code, because failures are recorded too.
-CROSSING_CORNERS := sf_cold,fs_cold,sf_hot_low,fs_hot_low,ff_hot_low,ss_cold_low_rc,ff_hot_high_rc
+CROSSING_CORNERS := sf_cold,fs_cold,sf_hot_low,fs_hot_low,ff_hot_low,ss_cold_low_rc,ff_hot_high_rc,ff_cold_high,ss_hot_low_typical_rc,ss_hot_high
 CROSSING_BENCHES := pad ota_op stability droop mux phases bank
 CROSSING_LOGS := $(CROSSING_BENCHES:%=build/crossings/%.log) build/crossings/slice.log
 
