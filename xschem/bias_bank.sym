@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname k1=@k1 k2=@k2"
-template="name=x1 k1=10 k2=6"
+template="name=x1 k1=14 k2=9"
 }
 V {}
 S {}
