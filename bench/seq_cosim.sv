@@ -49,6 +49,13 @@ module seq_cosim (
             || (number >= THIRD_FRAME   && number < THIRD_FRAME   + PULSE_CYCLES);
     endfunction
 
+    // The run script waits for this file to know that vvp has started.
+    initial begin
+        int started;
+        started = $fopen("cosim_started", "w");
+        $fclose(started);
+    end
+
     // convert is set one edge ahead of the edge that samples it, which is
     // cycle 0 of a frame
     always @(posedge clk) begin

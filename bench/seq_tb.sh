@@ -8,9 +8,14 @@ fail() {
 }
 
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
-for tool in iverilog vvp ngspice envsubst; do
+for tool in iverilog vvp ngspice envsubst timeout; do
     command -v "$tool" > /dev/null || fail "$tool not found"
 done
+
+# time limits of the co-simulation: vvp must start within a minute, and the
+# whole run takes about 30 s of a core
+START_SECONDS=60
+RUN_SECONDS=300
 
 # A figure must be printed exactly once, as a whole number.
 figure() {
@@ -31,13 +36,36 @@ unknown_outputs=$(figure "$SIGNOFF_DIR/seq_tb.log" unknown_outputs)
 [ "$cycles" -gt 0 ] || fail "the Icarus bench checked no cycle"
 
 # co-simulation with phase_gen
+# ngspice lowercases the strings of a .model line, so d_cosim is given the
+# vvp by a lowercase name relative to the run folder, where ngspice runs.
+# A vvp that cannot load leaves the co-simulation waiting or running
+# without logic, so the run must show that vvp started within START_SECONDS.
 iverilog -g2012 -s seq_cosim -o "$SIGNOFF_DIR/seq_cosim.vvp" \
     bench/seq_cosim.sv bench/seq_reference.sv rtl/seq.sv
-COSIM_VVP="$SIGNOFF_DIR/seq_cosim.vvp" \
+COSIM_VVP="seq_cosim.vvp" \
     envsubst '$SIGNOFF_HEADER $SIGNOFF_NETLIST $COSIM_VVP' \
     < bench/seq_tb.spice > "$SIGNOFF_DIR/seq_tb.spice"
-(cd "$SIGNOFF_DIR" && ngspice -b seq_tb.spice > ngspice.log 2> ngspice.err) \
-    || fail "ngspice failed, see $SIGNOFF_DIR/ngspice.err"
+rm -f "$SIGNOFF_DIR/cosim_started"
+(cd "$SIGNOFF_DIR" && exec timeout -k 5 "$RUN_SECONDS" ngspice -b seq_tb.spice > ngspice.log 2> ngspice.err) &
+ngspice_pid=$!
+
+waited=0
+while [ ! -e "$SIGNOFF_DIR/cosim_started" ] && kill -0 "$ngspice_pid" 2> /dev/null; do
+    if [ "$waited" -ge "$START_SECONDS" ]; then
+        kill "$ngspice_pid" 2> /dev/null || true
+        wait "$ngspice_pid" || true
+        fail "the co-simulation did not start within $START_SECONDS s, see $SIGNOFF_DIR/ngspice.err"
+    fi
+    sleep 1
+    waited=$((waited + 1))
+done
+
+status=0
+wait "$ngspice_pid" || status=$?
+[ -e "$SIGNOFF_DIR/cosim_started" ] \
+    || fail "the co-simulation never started (vvp could not load seq_cosim.vvp), see $SIGNOFF_DIR/ngspice.err"
+[ "$status" -ne 124 ] && [ "$status" -ne 137 ] || fail "the co-simulation did not finish within $RUN_SECONDS s"
+[ "$status" -eq 0 ] || fail "ngspice failed with exit code $status, see $SIGNOFF_DIR/ngspice.err"
 
 # ngspice ends its progress lines with a carriage return, and the
 # reference's lines can follow one on the same line.
