@@ -17,6 +17,8 @@ JUDGED = 2
 EXTENDED = {1: 3, 2: 4, 3: 5, 4: 6}
 
 READ_DELAY = 2e-9
+EXTENSION = 400e-9
+EXTENSION_TOLERANCE = 2e-9
 OPENING_TOLERANCE = 5e-3
 OPENING_LEAD = 1e-9
 FRAME_PERIOD = 1e-6
@@ -63,6 +65,19 @@ def frame_windows(table, columns, frames, error):
     return differential, threshold, starts, ends
 
 
+def slot_lengths(table, threshold, starts, ends, error):
+    """How long each channel's enable stayed high in every frame."""
+    time = table["time"]
+    lengths = np.zeros((len(starts), CHANNELS))
+    for k in range(CHANNELS):
+        pairs = slot_edges(time, table[f"en{k + 1}"], threshold, starts, ends)
+        if pairs is None:
+            raise error(f"en{k + 1} does not open and close once in every frame")
+        for f, (rise, fall) in enumerate(pairs):
+            lengths[f, k] = fall - rise
+    return lengths
+
+
 def slot_reads(table, differential, threshold, starts, ends, error):
     """Each channel's read 2 ns after its enable falls, the load before its slot opens, and its input."""
     time = table["time"]
@@ -93,6 +108,16 @@ def analyse(table):
         if miss > OPENING_TOLERANCE:
             raise FrameError(
                 f"channel {k + 1}'s judged slot opened {miss * 1e3:.2f} mV away from the opposite full scale"
+            )
+
+    # each reference slot is the judged one held open 400 ns longer
+    lengths = slot_lengths(table, threshold, starts, ends, FrameError)
+    for channel, frame in EXTENDED.items():
+        extra = lengths[frame, channel - 1] - lengths[JUDGED, channel - 1]
+        if abs(extra - EXTENSION) > EXTENSION_TOLERANCE:
+            raise FrameError(
+                f"channel {channel}'s reference slot lasted {extra * 1e9:.1f} ns longer than its judged slot, "
+                f"not {EXTENSION * 1e9:.0f} ns"
             )
 
     figures = {"static_err_mv": float(np.max(np.abs(reads[DISTINCT] - inputs[DISTINCT]))) * 1e3}

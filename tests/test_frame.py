@@ -12,7 +12,8 @@ ALTERNATING = [0.5, -0.5, 0.5, -0.5]
 DISTINCT = [-0.25, -0.5, 0.25, 0.5]
 
 
-def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, current=1e-3, busy_pulses=7):
+def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, current=1e-3, busy_pulses=7,
+              extension=400e-9):
     """Seven frames as the bench runs them, with chosen errors in the reads."""
     starts, extended = [], {}
     t = 200e-9
@@ -22,7 +23,7 @@ def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, cur
         for channel, index in frame.EXTENDED.items():
             if index == f:
                 extended[f] = channel
-                t += 400e-9
+                t += extension
     stop = t + 100e-9
     time = np.arange(0, stop, STEP)
     table = {"time": time, "vsupply": np.full_like(time, VDD), "isupply": np.full_like(time, current)}
@@ -35,7 +36,7 @@ def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, cur
     table["outp"] = differential
 
     for f, start in enumerate(starts):
-        end = start + 400e-9 + (400e-9 if f in extended else 0)
+        end = start + 400e-9 + (extension if f in extended else 0)
         if f < busy_pulses:
             table["busy"][(time >= start) & (time < end)] = VDD
         values = DISTINCT if f == frame.DISTINCT else ALTERNATING
@@ -44,8 +45,8 @@ def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, cur
             rise = start + 5e-9 + 100e-9 * k + shift
             fall = start + 90e-9 + 100e-9 * k + shift
             if extended.get(f) == k + 1:
-                fall += 400e-9
-                shift = 400e-9
+                fall += extension
+                shift = extension
             table[f"en{k + 1}"][(time >= rise) & (time < fall)] = VDD
 
             # load moves to the channel's value, with the chosen errors
@@ -134,6 +135,46 @@ def test_judged_slot_must_open_from_the_opposite_full_scale():
     table["outp"][before] = 0.49
     with pytest.raises(frame.FrameError, match="opposite full scale"):
         frame.analyse(table)
+
+
+def opening_missed_by(miss_mv):
+    """The load before channel 1's judged slot left at -0.5 V plus a miss, against its +0.5 V input."""
+    table = synthetic()
+    time = table["time"]
+    start = crossings(time, table["busy"], VDD / 2, +1)[frame.JUDGED]
+    before = (time > start - 300e-9) & (time < start + 5e-9)
+    table["outp"] = table["outp"].copy()
+    table["outp"][before] = -0.5 + miss_mv * 1e-3
+    return table
+
+
+@pytest.mark.parametrize("miss_mv", [4.0, -4.0])
+def test_opening_within_five_millivolts_passes(miss_mv):
+    frame.analyse(opening_missed_by(miss_mv))
+
+
+@pytest.mark.parametrize("miss_mv", [6.0, -6.0])
+def test_opening_six_millivolts_off_fails(miss_mv):
+    with pytest.raises(frame.FrameError, match="channel 1's judged slot opened 6.00 mV"):
+        frame.analyse(opening_missed_by(miss_mv))
+
+
+def test_opening_check_reads_the_load_before_the_slot():
+    # the frame's own load at -0.5 V is what the check sees, with no miss
+    table = opening_missed_by(0.0)
+    start = crossings(table["time"], table["busy"], VDD / 2, +1)[frame.JUDGED]
+    assert table["outp"][np.searchsorted(table["time"], start)] == pytest.approx(-0.5)
+    frame.analyse(table)
+
+
+@pytest.mark.parametrize("extension", [0.0, 300e-9, 395e-9, 405e-9, 800e-9])
+def test_reference_slot_must_last_400_ns_longer(extension):
+    with pytest.raises(frame.FrameError, match="reference slot lasted"):
+        frame.analyse(synthetic(extension=extension))
+
+
+def test_reference_slot_extension_is_measured_from_the_enables():
+    frame.analyse(synthetic(extension=401e-9))
 
 
 def test_kick_at_the_enable_edge_is_not_the_opening():

@@ -10,7 +10,7 @@ VDD = 1.8
 STEP = 0.1e-9
 FIRST_HOLD = 1.295e-6
 NORMAL = [0.25, -0.25, -0.5, 0.5]
-BEYOND = (VDD + 0.3) - (-0.3)
+BEYOND = (VDD + 1) - (-1)
 AFTER = -0.5
 
 
@@ -23,7 +23,7 @@ def inputs_of(frame):
     return values
 
 
-def synthetic(errors_mv=None, pins_beyond=0.3, busy_pulses=overrange.FRAMES):
+def synthetic(errors_mv=None, pins_beyond=0.7, busy_pulses=overrange.FRAMES):
     """Two frames as the bench runs them; errors_mv maps (frame, channel) to a read error."""
     errors_mv = errors_mv or {}
     starts = [FIRST_HOLD + 1e-6 * f for f in range(overrange.FRAMES)]
@@ -73,6 +73,15 @@ def test_clean_frames_read_no_error():
 
 def test_judged_reads_set_the_figure():
     figures, _, _ = overrange.analyse(synthetic({(0, 3): 3.0, (1, 2): -4.0, (0, 1): 1.0}))
+    assert figures["static_err_mv"] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_worst_pair_sets_the_figure_in_either_order(order):
+    pairs = overrange.judged_reads()
+    assert pairs[0] == (0, 1) and pairs[-1] == (1, 2)
+    worst, other = (pairs[0], pairs[-1]) if order == "worst first" else (pairs[-1], pairs[0])
+    figures, _, _ = overrange.analyse(synthetic({worst: -4.0, other: 1.5}))
     assert figures["static_err_mv"] == pytest.approx(4.0, rel=1e-6)
 
 
