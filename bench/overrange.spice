@@ -1,4 +1,4 @@
-* overrange: channel 2 driven 0.3 V beyond the rails across a hold, whole circuit with the sequencer
+* overrange: channel 2 driven 1 V beyond the rails across a hold, whole circuit with the sequencer
 .include ../spice/samux4.spice
 .include sequencer.inc
 
@@ -18,11 +18,12 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * 1.295 us and 2.295 us.
 xseq vdd trk sel1 sel2 sel3 sel4 busy overrun convert sequencer reset_edge=30
 
-* Channel 2's pins go beyond the rails in the track phase before frame 0
-* (inp above vdd, inn below ground) and come back to an input of the other
-* sign in the track phase before frame 1. Channel 3 is read right after it,
+* Channel 2's sources go 1 V beyond the rails in the track phase before
+* frame 0 (inp above vdd, inn below ground), so that the clamps conduct,
+* and come back to an input of the other sign in the track phase before
+* frame 1. Channel 3 is read right after it,
 * from a load left beyond full scale.
-.param over_start=0.9u over_end=1.8u high={vdd + 0.3} low=-0.3
+.param over_start=0.9u over_end=1.8u high={vdd + 1} low=-1
 Vin1p src1p 0 PWL(0 0 200n 0.925)
 Vin1n src1n 0 PWL(0 0 200n 0.675)
 Vin2p src2p 0 PWL(0 0 200n 0.675 {over_start} 0.675 {over_start + 5n} {high}

@@ -12,9 +12,9 @@ OVERRANGE_FRAME = 0
 OVERRANGE_CHANNEL = 2
 HOLD = 400e-9
 
-# The pins must really sit beyond the rails for the whole hold, allowing for
-# the drop across the 500 Ohm source while the clamps conduct.
-PIN_BEYOND = 0.25
+# The pins must really sit beyond the rails for the whole hold. The sources
+# are 1 V beyond, less the drop across 500 Ohm while the clamps conduct.
+PIN_BEYOND = 0.5
 
 COLUMNS = ["outp", "outn", "busy", "overrun", "vsupply", "supply", "pin2p", "pin2n"] + [
     f"{name}{k}" for k in range(1, CHANNELS + 1) for name in ("en", "vin")
