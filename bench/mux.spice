@@ -2,7 +2,7 @@
 
 .include ../spice/bank_ratios.inc
 .param ibias_value={k1*iref}
-.param level=0.5
+.param level=0.5 shift=0
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 0.8
 Rcm vcm_src vcm 50
@@ -35,7 +35,20 @@ xsha core_p core_n hold_p hold_n vcm ibias p1p p1pb p1 p1b p2 p2b vdd 0 sha
 Vother_p other_p 0 {0.8 - 0.25*level}
 Vother_n other_n 0 {0.8 + 0.25*level}
 xmux hold_p hold_n other_p other_n other_p other_n other_p other_n
-+ en1 en1b en2 en2b en3 en3b en4 en4b outp outn vdd 0 outmux
++ en1_late en1b en2 en2b en3 en3b en4 en4b outp outn vdd 0 outmux
+
+* Enable skew. A second phase_gen, whose sel1 falls later by shift, makes
+* the mux's en1, while the first makes its en1b. A second outmux loads the
+* first phase_gen's en1 and the second's en1b, so that every enable line
+* carries its own gate load.
+Vsel1_late sel1_late_src 0 PWL(0 0 150n 0 150.2n {vdd} {240n + shift} {vdd} {240.2n + shift} 0)
+Rsel1_late sel1_late_src sel1_late 200
+xphase_late trk sel1_late sel2 sel3 sel4 late_p1p late_p1pb late_p1 late_p1b late_p2 late_p2b
++ en1_late en1b_late late_en2 late_en2b late_en3 late_en3b late_en4 late_en4b vdd 0 phase_gen
+xgate_load gate_in gate_in gate_in gate_in gate_in gate_in gate_in gate_in
++ en1 en1b_late en2 en2b en3 en3b en4 en4b gate_out gate_out vdd 0 outmux
+Vgate_in gate_in 0 0.8
+Cgate_out gate_out 0 1p
 
 * phase lines of the other three SHAs and the wires, as in the top netlist
 Cp1p p1p 0 0.25p
@@ -75,36 +88,59 @@ if vecmax(ron_n) > ron_max_ohm
 end
 echo "ron_max_ohm = $&ron_max_ohm"
 
-* Charge at the read is the load's step from 1 ns before en1 falls to 2 ns after,
-* at full scale and half scale of both signs. A failed measure stops the bench.
+* Charge at the read is the load's step from 1 ns before en1 falls to 2 ns
+* after, at full scale and half scale of both signs. It is taken with
+* phase_gen's own skew between en1 and en1b, and then with en1 falling
+* 100 ps before en1b rises, together with it, and 100 ps after it. A failed
+* measure stops the bench.
 set worst = -1
-foreach level 1 0.5 -0.5 -1
-  alterparam level = $level
-  reset
-  tran 0.1n 260n
-  let edge = -1
-  let half_supply = v(vdd)[0] / 2
-  meas tran edge when v(en1)=$&half_supply fall=1 td=200n
-  if edge < 0
-    echo en1 never fell at level $level
-    quit 1
+* The first pass (marked 1000) measures phase_gen's own skew.
+set own_skew = 0
+foreach target 1000 -100 0 100
+  if $target > 999
+    alterparam shift = 0
+  else
+    alterparam shift = {($target * 1e-12) - $own_skew}
   end
-  let difference = v(outp) - v(outn)
-  let before = -1e30
-  let after = -1e30
-  let t_before = edge - 1n
-  let t_after = edge + 2n
-  meas tran before find difference at=$&t_before
-  meas tran after find difference at=$&t_after
-  if after < -1e29
-    echo the read measure failed at level $level
-    quit 1
-  end
-  let step_mv = (after - before) * 1000
-  echo charge step at level $level: $&step_mv mV
-  let size_mv = abs(step_mv)
-  if size_mv > $worst
-    set worst = "$&size_mv"
+  foreach level 1 0.5 -0.5 -1
+    alterparam level = $level
+    reset
+    tran 0.1n 260n
+    let edge = -1
+    let edge_b = -1
+    let half_supply = v(vdd)[0] / 2
+    meas tran edge when v(en1_late)=$&half_supply fall=1 td=200n
+    meas tran edge_b when v(en1b)=$&half_supply rise=1 td=200n
+    if edge < 0
+      echo en1 never fell at level $level, skew $target
+      quit 1
+    end
+    if edge_b < 0
+      echo en1b never rose at level $level, skew $target
+      quit 1
+    end
+    let skew_ps = (edge - edge_b) * 1e12
+    if $target > 999
+      let own_seconds = edge - edge_b
+      set own_skew = "$&own_seconds"
+    end
+    let difference = v(outp) - v(outn)
+    let before = -1e30
+    let after = -1e30
+    let t_before = edge - 1n
+    let t_after = edge + 2n
+    meas tran before find difference at=$&t_before
+    meas tran after find difference at=$&t_after
+    if after < -1e29
+      echo the read measure failed at level $level, skew $target
+      quit 1
+    end
+    let step_mv = (after - before) * 1000
+    echo charge step at level $level, en1 after en1b by $&skew_ps ps: $&step_mv mV
+    let size_mv = abs(step_mv)
+    if size_mv > $worst
+      set worst = "$&size_mv"
+    end
   end
 end
 echo charge_mv = $worst
