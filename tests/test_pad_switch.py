@@ -1,0 +1,70 @@
+"""The pad bench's input switch pair against XMI1N and XMI1P of the netlisted sha."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from test_sha_hold import normalised, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "xschem" / "sha.spice"
+BENCH = ROOT / "bench" / "pad.spice"
+
+SWITCH_NAMES = ("xmi1n", "xmi1p")
+SWITCH_NODES = {"bottom_p": "bottom", "inp": "inp"}
+
+
+def sha_switches(text):
+    match = re.search(r"^\.subckt sha .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError("no .subckt sha in the netlist")
+    devices = []
+    for name, nodes, model, params in parse(match.group(0)):
+        if name in SWITCH_NAMES:
+            devices.append((name, [SWITCH_NODES.get(n, n) for n in nodes], model, params))
+    return devices
+
+
+def bench_switches(text):
+    match = re.search(r"^\.subckt input_switch .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError("no .subckt input_switch in the bench")
+    return parse(match.group(0))
+
+
+def comparable(devices):
+    rows = []
+    for device in devices:
+        model, nodes, sizes = normalised(device, True)
+        rows.append((model, nodes, tuple(sorted((k, round(v, 4)) for k, v in sizes.items()))))
+    return sorted(rows)
+
+
+@pytest.fixture(scope="module")
+def texts():
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing: run make netlists first")
+    return NETLIST.read_text(), BENCH.read_text()
+
+
+def test_bench_switches_equal_the_sha(texts):
+    netlist, bench = texts
+    ours = comparable(bench_switches(bench))
+    assert len(ours) == 2
+    assert ours == comparable(sha_switches(netlist))
+
+
+@pytest.mark.parametrize("old, new", [("W=10", "W=12"), ("L=0.15", "L=0.18"), ("mult=1 m=1", "mult=2 m=2")])
+def test_resized_switch_is_caught(texts, old, new):
+    netlist, bench = texts
+    changed = bench.replace(old, new, 1)
+    assert changed != bench
+    assert comparable(bench_switches(changed)) != comparable(sha_switches(netlist))
+
+
+def test_swapped_gate_is_caught(texts):
+    netlist, bench = texts
+    changed = bench.replace("XMI1N bottom p1 ", "XMI1N bottom p1b ", 1)
+    assert changed != bench
+    assert comparable(bench_switches(changed)) != comparable(sha_switches(netlist))
