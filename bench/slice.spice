@@ -75,7 +75,7 @@ xbranch4n hold2n outn off on vdd 0 branch
 XMN in en out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP in enb out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XMDN out enb out vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMDP out en out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMDP out en out vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8.3 nf=1 ad=2.407 as=2.407 pd=17.18 ps=17.18
 .ends branch
 
 * phase lines of the two other SHAs, and wires as in the top netlist

@@ -58,7 +58,7 @@ def test_bench_branch_equals_outmux(texts):
 
 def test_resized_dummy_is_caught(texts):
     netlist, bench = texts
-    resized = bench.replace("W=7.5", "W=9", 1)
+    resized = bench.replace("W=8.3", "W=9", 1)
     assert resized != bench
     assert comparable(bench_branch(resized)) != comparable(outmux_branch(netlist))
 

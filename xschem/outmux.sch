@@ -82,10 +82,10 @@ C {lab_pin.sym} 160 -430 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 120 -400 0 0 {name=l10 lab=en1b}
 C {lab_pin.sym} 160 -370 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 160 -400 0 1 {name=l12 lab=vss}
-T {NMOS dummy half size, PMOS dummy 0.42 of the main device: behind Co more than half the PMOS charge goes back to the SHA} 200 -410 0 0 0.15 0.15 {}
+T {NMOS dummy half size, PMOS dummy 0.46 of the main device: behind Co more than half the PMOS charge goes back to the SHA} 200 -410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -400 0 0 {name=MDP1p
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1060 -370 0 1 {name=l27 lab=outn}
 C {lab_pin.sym} 1060 -400 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -400 0 0 {name=MDP1n
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,7 +229,7 @@ C {lab_pin.sym} 160 -70 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 160 -100 0 1 {name=l44 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -100 0 0 {name=MDP2p
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,7 +301,7 @@ C {lab_pin.sym} 1060 -70 0 1 {name=l59 lab=outn}
 C {lab_pin.sym} 1060 -100 0 1 {name=l60 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -100 0 0 {name=MDP2n
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -373,7 +373,7 @@ C {lab_pin.sym} 160 230 0 1 {name=l75 lab=outp}
 C {lab_pin.sym} 160 200 0 1 {name=l76 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 0 0 {name=MDP3p
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -445,7 +445,7 @@ C {lab_pin.sym} 1060 230 0 1 {name=l91 lab=outn}
 C {lab_pin.sym} 1060 200 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 200 0 0 {name=MDP3n
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -517,7 +517,7 @@ C {lab_pin.sym} 160 530 0 1 {name=l107 lab=outp}
 C {lab_pin.sym} 160 500 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 500 0 0 {name=MDP4p
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -589,7 +589,7 @@ C {lab_pin.sym} 1060 530 0 1 {name=l123 lab=outn}
 C {lab_pin.sym} 1060 500 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 500 0 0 {name=MDP4n
 L=0.35
-W=7.5
+W=8.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
