@@ -32,4 +32,4 @@ The over-range bench drives channel 2's sources 1 V beyond the rails through 500
 | tt | +2.8 mV | +4.6 mV | +2.6 mV | 0.01 mV | 4.59 mV | 4a6d3d0 |
 | ff_hot | +46.5 mV | +63.6 mV | +49.6 mV | 0.37 mV | 63.6 mV | 4a6d3d0 |
 
-The figures come from `signoff sim signoff/samux4.toml overrange --corner CORNER`. ss_cold and ss_hot were not run. A copy at 6da6ca7 (wider mux dummies) that also saved vcm and the SHA outputs read 64.3 mV at ff_hot and shows the path. In track channel 2's cores sit at 2.47 V and -0.51 V, and vcm rises by 4 mV. In hold the input switches of channel 2 stay on, the PMOS with its source 0.57 V above its gate at vdd and the NMOS with its source 0.58 V below its gate at ground, and through the flip-around switches they drag channel 2's SHA outputs to 2.09 V and -0.15 V. Channel 2's mux gate is off, but its PMOS then has its source above its gate and its NMOS has its source below its gate, and both leak onto the shared load. The load reaches each read 20 to 34 mV high and its common mode 35 to 45 mV high, and the mux charge at that common mode adds another 25 to 30 mV. Channel 1's own held output is correct. At tt the same path leaks far less, and at 0.3 V beyond the rails the row read 2.53 mV at ff_hot in the last whole sign-off.
+The figures come from `signoff sim signoff/samux4.toml overrange --corner CORNER`. ss_cold and ss_hot were not run. A copy at 6da6ca7 (wider mux dummies) that also saved vcm and the SHA outputs read 64.3 mV at ff_hot and shows the path. In track channel 2's cores sit at 2.47 V and -0.51 V, and vcm rises by 4 mV. In hold the input switches of channel 2 stay on, the PMOS with its source 0.57 V above its gate at vdd and the NMOS with its source 0.58 V below its gate at ground, and through the flip-around switches they drag channel 2's SHA outputs to 2.09 V and -0.15 V. Channel 2's mux gate is off, but its PMOS then has its source above its gate and its NMOS has its source below its gate, and both leak onto the shared load. In the run at 4a6d3d0 the load settled 20 to 33 mV high before each read, with its common mode 34 to 46 mV high, and the mux charge at that common mode added another 24 to 30 mV at the read. Channel 1's own held output is correct. At tt the same path leaks far less, and at 0.3 V beyond the rails the row read 2.53 mV at ff_hot in the last whole sign-off.
