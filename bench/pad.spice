@@ -14,8 +14,8 @@ Vprobe probe 0 {vdd/2} ac 1
 Vhold hold 0 {vdd/2}
 x2 probe hold vdd 0 pad
 
-* Over-range: the pin driven 1 V beyond either rail through 500 Ohm, where
-* the clamps carry about a milliamp, with 2 us ramps and then 1 ns edges.
+* Over-range: the pin driven 1 V beyond either rail through 500 Ohm, so that
+* the clamps conduct, with 2 us ramps and then 1 ns edges.
 * The core drives a copy of the SHA's input switch pair, which takes turns
 * in track (600 ns) and hold (400 ns), so the drive meets both states.
 .param middle={vdd/2} high={vdd + 1} low=-1
