@@ -6,8 +6,9 @@ Vdd vdd_src 0 PWL(0 0 300n {vdd})
 Rdd vdd_src vdd 0.5
 Vcm vcm_src 0 0.8
 Rcm vcm_src vcm 50
-Iref vdd iref PWL(0 0 300n {iref})
-Rref vdd iref 10Meg
+Iref vdd iref_source PWL(0 0 300n {iref})
+Rref vdd iref_source 10Meg
+Vref iref_source iref 0
 
 * channel 1 at +FS, channel 4 at -FS, through the front end and pads
 Vin1p src1p 0 1.05
@@ -27,9 +28,9 @@ xbank iref bank1 ibias2 ibias3 bank4 vdd 0 bias_bank k1={k1} k2={k2}
 Vbank1 ibias1 bank1 0
 Vbank4 ibias4 bank4 0
 
-* nominal bank outputs, as voltages for the control script
-Vnominal1 nominal1 0 {k1*iref}
-Vnominal4 nominal4 0 {k2*iref}
+* ratios as voltages for the control script
+Vratio1 ratio1 0 {k1}
+Vratio4 ratio4 0 {k2}
 xsha1 core1p core1n hold1p hold1n vcm ibias1 p1p p1pb p1 p1b p2 p2b vdd 0 sha
 xsha4 core4p core4n hold4p hold4n vcm ibias4 p1p p1pb p1 p1b p2 p2b vdd 0 sha
 xmux hold1p hold1n vcm vcm vcm vcm hold4p hold4n
@@ -70,7 +71,7 @@ Rsel3 sel0 sel3 200
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(en1) v(en4) v(vdd) i(vbank1) i(vbank4) v(nominal1) v(nominal4)
+save v(outp) v(outn) v(en1) v(en4) v(vdd) i(vbank1) i(vbank4) i(vref) v(ratio1) v(ratio4)
 tran 0.2n 5.25u 0 1n
 let vd = v(outp) - v(outn)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
@@ -98,13 +99,16 @@ echo err_ch4_uv = $&err_ch4_uv
 echo offset_ch1_mv = $&offset_ch1_mv
 echo offset_ch4_mv = $&offset_ch4_mv
 
-* bank ratios in track before the first hold, for the taper's mismatch room
-meas tran bank1 avg i(vbank1) from=800n to=950n
-meas tran bank4 avg i(vbank4) from=800n to=950n
-meas tran nominal1 find v(nominal1) at=900n
-meas tran nominal4 find v(nominal4) at=900n
-let bank_err_ch1_pct = 100 * (bank1 / nominal1 - 1)
-let bank_err_ch4_pct = 100 * (bank4 / nominal4 - 1)
+* Bank ratios against the current that enters the iref pin, for the taper's
+* mismatch room. They are taken in track after the judged frame, because the
+* bank's gate line takes about a microsecond to settle after power-up.
+meas tran bank1 avg i(vbank1) from=3.85u to=4.35u
+meas tran bank4 avg i(vbank4) from=3.85u to=4.35u
+meas tran reference avg i(vref) from=3.85u to=4.35u
+meas tran ratio1 find v(ratio1) at=4u
+meas tran ratio4 find v(ratio4) at=4u
+let bank_err_ch1_pct = 100 * (bank1 / (ratio1 * reference) - 1)
+let bank_err_ch4_pct = 100 * (bank4 / (ratio4 * reference) - 1)
 echo bank_err_ch1_pct = $&bank_err_ch1_pct
 echo bank_err_ch4_pct = $&bank_err_ch4_pct
 .endc
