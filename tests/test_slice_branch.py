@@ -66,7 +66,7 @@ def test_resized_dummy_is_caught(texts):
 
 def test_multiplied_device_is_caught(texts):
     netlist, bench = texts
-    doubled = bench.replace("W=7.5 nf=1", "W=7.5 nf=1 m=2", 1)
+    doubled = re.sub(r"^(XMDP .*? nf=1)", r"\1 m=2", bench, count=1, flags=re.M)
     assert doubled != bench
     assert comparable(bench_branch(doubled)) != comparable(outmux_branch(netlist))
 
