@@ -212,7 +212,7 @@ proc ota_draw {} {
     # Finger widths are the schematic's W/nf
 
     # CMFB sinks M10 (A) and M11 (B), ABBAABBA, a dummy at each end
-    ota_device sink nfet_01v8 2 2 18 [expr {$centre - [ota_span 2 18] / 2}] $bottom_ring
+    ota_device sink nfet_01v8 2.5 2 18 [expr {$centre - [ota_span 2 18] / 2}] $bottom_ring
 
     set row [expr {[ota_top sink] + $gap}]
 
@@ -223,15 +223,15 @@ proc ota_draw {} {
     ota_device tail nfet_01v8 8 1 12 [expr {[ota_left pair] - $gap - [ota_span 1 12]}] $row
 
     # cmref replica M22 and M23, and the cascode bias diode M17
-    ota_device replica_casc nfet_01v8 4 0.5 1 [expr {[ota_right pair] + $gap}] $row
-    ota_device replica_sink nfet_01v8 1.6 2 2 [expr {[ota_right replica_casc] + $gap}] $row
-    ota_device casc_diode nfet_01v8 1 2.7 1 [expr {[ota_right replica_sink] + $gap}] $row
+    ota_device replica_casc nfet_01v8 4 0.5 2 [expr {[ota_right pair] + $gap}] $row
+    ota_device replica_sink nfet_01v8 2 2 2 [expr {[ota_right replica_casc] + $gap}] $row
+    ota_device casc_diode nfet_01v8 1 1.85 1 [expr {[ota_right replica_sink] + $gap}] $row
 
     set row [expr {[ota_top pair] + $gap}]
 
     # NMOS cascodes M8 and M9
-    ota_device casc_p nfet_01v8 4 0.5 5 [expr {$centre - 1.5 - [ota_span 0.5 5]}] $row
-    ota_device casc_n nfet_01v8 4 0.5 5 [expr {$centre + 1.5}] $row
+    ota_device casc_p nfet_01v8 4 0.5 10 [expr {$centre - 1.5 - [ota_span 0.5 10]}] $row
+    ota_device casc_n nfet_01v8 4 0.5 10 [expr {$centre + 1.5}] $row
 
     # Two output tracks leave between the nmos and pmos rows
     set row [expr {[ota_top casc_p] + 3.0}]
@@ -250,7 +250,7 @@ proc ota_draw {} {
     ota_device fold pfet_01v8 10 1 32 [expr {$centre - [ota_span 1 32] / 2}] $row
     ota_device replica_fold pfet_01v8 10 1 1 [expr {[ota_right fold] + $gap}] $row
     ota_device replica_pcasc pfet_01v8_lvt 8 1 2 [expr {[ota_right replica_fold] + $gap}] $row
-    ota_device pcasc_diode pfet_01v8_lvt 1.4 1 1 [expr {[ota_left fold] - $gap - [ota_span 1 1]}] $row
+    ota_device pcasc_diode pfet_01v8_lvt 1.6 1 1 [expr {[ota_left fold] - $gap - [ota_span 1 1]}] $row
 
     set top_ring [ota_top fold]
     set height [expr {$top_ring + 2.4}]
@@ -348,6 +348,8 @@ proc ota_draw {} {
     ota_via [ota_col replica_casc 0] $cmref_low
     ota_hwire metal2 [ota_col replica_casc 0] $width $cmref_low
     ota_port cmref metal2 [expr {$width - 0.15}] $cmref_low
+    ota_via [ota_col replica_casc 2] $cmref_low
+    ota_bar replica_casc top 1 2
     set vbnc_replica [ota_gate_vias replica_casc top {1}]
     ota_hwire metal2 [ota_gate replica_casc 1] $right_vbnc $vbnc_replica
     ota_diode casc_diode 0 1 bottom
@@ -360,19 +362,22 @@ proc ota_draw {} {
     ota_hwire metal2 [ota_right replica_sink] $vss_replica $y
     ota_channel $vss_replica [list $bottom_ring $y]
 
-    # NMOS cascodes: sink side outward, output side inward
+    # NMOS cascodes: sink on the even columns, so both outer columns, and the
+    # output on the odd ones
+    set even {0 2 4 6 8 10}
+    set odd {1 3 5 7 9}
     set sink_high [ota_track casc_p 1.0]
-    ota_strap casc_p $sink_high {0 2 4} $riser_p
-    ota_strap casc_n $sink_high {1 3 5} {} $riser_n
+    ota_strap casc_p $sink_high $even $riser_p
+    ota_strap casc_n $sink_high $even {} $riser_n
     ota_channel $riser_p [list $sink_p_low $sink_high]
     ota_channel $riser_n [list $sink_n_low $sink_high]
     set out_low [ota_track casc_p 3.0]
-    ota_strap casc_p $out_low {1 3 5} {} $out_p
-    ota_strap casc_n $out_low {0 2 4} $out_n
-    ota_bar casc_p bottom 1 5
-    ota_bar casc_n bottom 1 5
-    ota_gate_vias casc_p bottom {1 3 5}
-    set vbnc_casc [ota_gate_vias casc_n bottom {1 3 5}]
+    ota_strap casc_p $out_low $odd {} $out_p
+    ota_strap casc_n $out_low $odd $out_n
+    ota_bar casc_p bottom 1 10
+    ota_bar casc_n bottom 1 10
+    ota_gate_vias casc_p bottom {1 4 7 10}
+    set vbnc_casc [ota_gate_vias casc_n bottom {1 4 7 10}]
     ota_hwire metal2 [ota_gate casc_p 1] $right_vbnc $vbnc_casc
 
     # PMOS cascodes: fold side outward, output side inward. With 15 fingers

@@ -146,9 +146,9 @@ C {lab_pin.sym} 20 230 0 1 {name=l27 lab=fold_n}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
 T {as M6} -60 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M8
-W=20
+W=40
 L=0.5
-nf=5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,11 +163,11 @@ C {lab_pin.sym} 320 230 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 280 260 0 0 {name=l30 lab=vbnc}
 C {lab_pin.sym} 320 290 0 1 {name=l31 lab=sink_p}
 C {lab_pin.sym} 320 260 0 1 {name=l32 lab=vss}
-T {NMOS cascode} 240 320 0 0 0.2 0.2 {}
+T {NMOS cascode, 40 um wide to keep its Vdsat near 120 mV at 80 uA hot} 240 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=M9
-W=20
+W=40
 L=0.5
-nf=5
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {lab_pin.sym} 580 260 0 0 {name=l34 lab=vbnc}
 C {lab_pin.sym} 620 290 0 1 {name=l35 lab=sink_n}
 C {lab_pin.sym} 620 260 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M10
-W=16
+W=20
 L=2
 nf=8
 mult=1
@@ -200,9 +200,9 @@ C {lab_pin.sym} 920 230 0 1 {name=l37 lab=sink_p}
 C {lab_pin.sym} 880 260 0 0 {name=l38 lab=cmctl}
 C {lab_pin.sym} 920 290 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 920 260 0 1 {name=l40 lab=vss}
-T {CMFB sink, long and narrow: gm/Id near 7 halves its noise against the pair} 840 320 0 0 0.2 0.2 {}
+T {CMFB sink, long: gm/Id near 6 to 8 halves its noise against the pair, 20 um wide for headroom at k1 = 14} 840 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=M11
-W=16
+W=20
 L=2
 nf=8
 mult=1
@@ -315,7 +315,7 @@ C {lab_pin.sym} 920 490 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 920 520 0 1 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=M17
 W=1
-L=2.7
+L=1.85
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -331,7 +331,7 @@ C {lab_pin.sym} 1220 490 0 1 {name=l65 lab=vbnc}
 C {lab_pin.sym} 1180 520 0 0 {name=l66 lab=vbnc}
 C {lab_pin.sym} 1220 550 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 520 0 1 {name=l68 lab=vss}
-T {long diode, 2.7 um long to share the bottom of the swing between the sinks and the NMOS cascodes} 1140 580 0 0 0.2 0.2 {}
+T {diode 1.85 um long, so vbnc splits the bottom of the swing between the sinks and the NMOS cascodes at both bank ratios} 1140 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=M18
 W=8.0
 L=1
@@ -351,7 +351,7 @@ C {lab_pin.sym} 1480 520 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 1520 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 520 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 780 0 0 {name=M19
-W=1.4
+W=1.6
 L=1
 nf=1
 mult=1
@@ -368,7 +368,7 @@ C {lab_pin.sym} 20 810 0 1 {name=l73 lab=vbpc}
 C {lab_pin.sym} -20 780 0 0 {name=l74 lab=vbpc}
 C {lab_pin.sym} 20 750 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l76 lab=vdd}
-T {narrow diode, 1.4 um wide to share the top headroom between the fold sources and the long cascodes} -60 840 0 0 0.2 0.2 {}
+T {narrow diode, 1.6 um wide to share the top headroom between the fold sources and the long cascodes} -60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=M20
 W=10.0
 L=1
@@ -407,9 +407,9 @@ C {lab_pin.sym} 580 780 0 0 {name=l82 lab=vbpc}
 C {lab_pin.sym} 620 750 0 1 {name=l83 lab=replica_fold}
 C {lab_pin.sym} 620 780 0 1 {name=l84 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=M22
-W=4.0
+W=8.0
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -425,7 +425,7 @@ C {lab_pin.sym} 880 780 0 0 {name=l86 lab=vbnc}
 C {lab_pin.sym} 920 810 0 1 {name=l87 lab=replica_sink}
 C {lab_pin.sym} 920 780 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M23
-W=3.2
+W=4.0
 L=2
 nf=2
 mult=1
