@@ -67,6 +67,8 @@ Figures at b87d952, with k1 = 14 and k2 = 9. ota_op, noise and stability are on 
 
 The commands were `signoff sim signoff/samux4.toml BENCH --corner CORNER` for ota_op, noise, stability and startup, and `signoff sim signoff/sha.toml slice --corner CORNER`. Before the change the noise estimate was 126.2, 120.6, 120.6 and 132.0 uV, so the wider sinks cost at most 0.7 uV.
 
+The frame bench at ss_hot (`signoff sim signoff/samux4.toml frame --corner ss_hot`, the slice extracted in every channel and the other blocks on their schematics) read a static error of 0.25 mV, settling errors of 33.4, 43.5, 43.6 and 43.5 uV on channels 1 to 4, and 2.00 mW.
+
 The crossings (`signoff sim sweeps/crossings.toml ota_op --corner ff_cold_high,ss_hot_low_typical_rc,ss_hot_high`) gave 71.4 mV (M11, channel 2) and 68.4 dB at ff_cold_high, 75.8 mV (M11, channel 2) and 61.0 dB at ss_hot_low_typical_rc, and 78.8 mV (M11, channel 2) and 68.0 dB at ss_hot_high.
 
 With spice/bank_ratios.inc set to k1 = 13 and k2 = 8 for the run and restored afterwards, ota_op gave the following (`signoff sim signoff/samux4.toml ota_op --corner CORNER`, schematic).
