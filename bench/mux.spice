@@ -15,13 +15,15 @@ Vinp src_p 0 {0.8 + 0.25*level}
 Vinn src_n 0 {0.8 - 0.25*level}
 Rsp src_p pin_p 500
 Rsn src_n pin_n 500
-xpadp pin_p core_p vdd 0 pad
-xpadn pin_n core_n vdd 0 pad
+* The pads' clamps play no part while the SHA holds, and their diodes
+* multiply this bench's run time, so the pads are their series resistors here.
+Rpadp pin_p core_p 10k
+Rpadn pin_n core_n 10k
 
 * track, then one hold with channel 1's slot
-Vtrk trk_src 0 PWL(0 {vdd} 150n {vdd} 150.2n 0)
+Vtrk trk_src 0 PWL(0 {vdd} 60n {vdd} 60.2n 0)
 Rtrk trk_src trk 200
-Vsel1 sel1_src 0 PWL(0 0 150n 0 150.2n {vdd} 240n {vdd} 240.2n 0)
+Vsel1 sel1_src 0 PWL(0 0 60n 0 60.2n {vdd} 150n {vdd} 150.2n 0)
 Rsel1 sel1_src sel1 200
 Vsel0 sel0 0 0
 Rsel2 sel0 sel2 200
@@ -41,7 +43,7 @@ xmux hold_p hold_n other_p other_n other_p other_n other_p other_n
 * the mux's en1, while the first makes its en1b. A second outmux loads the
 * first phase_gen's en1 and the second's en1b, so that every enable line
 * carries its own gate load.
-Vsel1_late sel1_late_src 0 PWL(0 0 150n 0 150.2n {vdd} {240n + shift} {vdd} {240.2n + shift} 0)
+Vsel1_late sel1_late_src 0 PWL(0 0 60n 0 60.2n {vdd} {150n + shift} {vdd} {150.2n + shift} 0)
 Rsel1_late sel1_late_src sel1_late 200
 xphase_late trk sel1_late sel2 sel3 sel4 late_p1p late_p1pb late_p1 late_p1b late_p2 late_p2b
 + en1_late en1b_late late_en2 late_en2b late_en3 late_en3b late_en4 late_en4b vdd 0 phase_gen
@@ -91,26 +93,29 @@ echo "ron_max_ohm = $&ron_max_ohm"
 * Charge at the read is the load's step from 1 ns before en1 falls to 2 ns
 * after, at full scale and half scale of both signs. It is taken with
 * phase_gen's own skew between en1 and en1b, and then with en1 falling
-* 100 ps before en1b rises, together with it, and 100 ps after it. A failed
-* measure stops the bench.
+* 100 ps before en1b rises, together with it, and 100 ps after it, at both
+* ends of the swing, where the step is largest. A failed measure stops the
+* bench.
 set worst = -1
 * The first pass (marked 1000) measures phase_gen's own skew.
 set own_skew = 0
 foreach target 1000 -100 0 100
   if $target > 999
     alterparam shift = 0
+    set levels = ( 1 0.5 -0.5 -1 )
   else
     alterparam shift = {($target * 1e-12) - $own_skew}
+    set levels = ( 1 -1 )
   end
-  foreach level 1 0.5 -0.5 -1
+  foreach level $levels
     alterparam level = $level
     reset
-    tran 0.1n 260n
+    tran 0.1n 170n
     let edge = -1
     let edge_b = -1
     let half_supply = v(vdd)[0] / 2
-    meas tran edge when v(en1_late)=$&half_supply fall=1 td=200n
-    meas tran edge_b when v(en1b)=$&half_supply rise=1 td=200n
+    meas tran edge when v(en1_late)=$&half_supply fall=1 td=110n
+    meas tran edge_b when v(en1b)=$&half_supply rise=1 td=110n
     if edge < 0
       echo en1 never fell at level $level, skew $target
       quit 1

@@ -34,9 +34,11 @@ xsha_f4 vcm vcm of4p of4n vcm bf4 p1 p1b p1 p1b p2 p2b vdd_flat 0 sha
 .control
 set num_threads=1
 save i(Vtap) i(Vflat)
-tran 1n 600n
-meas tran i_taper avg i(Vtap) from=400n to=600n
-meas tran i_flat avg i(Vflat) from=400n to=600n
+* The bank's gate line takes a few microseconds to charge from the reference
+* current alone after power-up, so the currents are taken late.
+tran 2n 4u
+meas tran i_taper avg i(Vtap) from=3.5u to=4u
+meas tran i_flat avg i(Vflat) from=3.5u to=4u
 let ratio_pct = 100 * i_taper / i_flat
 let taper_ua = 1e6 * abs(i_taper)
 let flat_ua = 1e6 * abs(i_flat)
