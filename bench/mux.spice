@@ -15,10 +15,8 @@ Vinp src_p 0 {0.8 + 0.25*level}
 Vinn src_n 0 {0.8 - 0.25*level}
 Rsp src_p pin_p 500
 Rsn src_n pin_n 500
-* The pads' clamps play no part while the SHA holds, and their diodes
-* multiply this bench's run time, so the pads are their series resistors here.
-Rpadp pin_p core_p 10k
-Rpadn pin_n core_n 10k
+xpadp pin_p core_p vdd 0 pad
+xpadn pin_n core_n vdd 0 pad
 
 * track, then one hold with channel 1's slot
 Vtrk trk_src 0 PWL(0 {vdd} 60n {vdd} 60.2n 0)

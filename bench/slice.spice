@@ -16,16 +16,16 @@ Ib2 ibias2 0 {k2*iref}
 Rib2 ibias2 0 5Meg
 
 * Full scale on channel 1, the opposite on the other SHA, each through the
-* 500 Ohm front end and the pad's 10 kOhm, lumped because this configuration
+* 500 Ohm front end and the pad's 1 kOhm, lumped because this configuration
 * has no pad cell
 V1p src1p 0 1.05
 V1n src1n 0 0.55
 V2p src2p 0 0.55
 V2n src2n 0 1.05
-R1p src1p in1p 10.5k
-R1n src1n in1n 10.5k
-R2p src2p in2p 10.5k
-R2n src2n in2n 10.5k
+R1p src1p in1p 1.5k
+R1n src1n in1n 1.5k
+R2p src2p in2p 1.5k
+R2n src2n in2n 1.5k
 
 * Phases of two holds, as phase_gen makes them: p1p opens 0.5 ns before p1,
 * p2 closes 1 ns after p1 opens and opens 1 ns before p1 closes again.

@@ -231,3 +231,112 @@ cascodes and the mux its wider PMOS dummies.
      - The layout fault is aimed at lvs.
      - fault cs_top_plate_open (the top-plate loop one column short, two
        units open): caught by lvs, 8 MIM devices in the layout against 6.
+   * - R21
+     - The slice's own extraction merged fingers with their node's whole
+       junction area times m (0.46 pF more on outp, 0.60 pF on one fold
+       node) and lost a third of the sum nodes' capacitance at the OTA's
+       cell edge.
+     - serious
+     - layout/extract.tcl flattens the slice before extracting, and
+       samux4/merge_fingers.py merges parallel fingers with each finger's
+       own ad, as, pd and ps (mult and m kept).
+     - ``tests/test_extraction.py`` compares the netlist net by net with
+       ``signoff extract``'s flat netlist (junction area times m and
+       capacitance to vss within 2% on every net above 1 fF), and
+       ``tests/test_merge_fingers.py``. Every extracted figure was rerun
+       (design note slice-flat-extraction). The frame bench takes 545 s of
+       CPU at tt on the flat netlist.
+   * - R22
+     - Every bench fed exactly 10 uA. Channel 1 read 262 uV at ss_cold with
+       8.5 uA.
+     - serious
+     - The corners carry iref, and every deck and command takes it from the
+       corner, with the bank's ratios from spice/bank_ratios.inc. The model
+       chose k1 = 14 and k2 = 9 at ss_hot (its smallest ratios 13 and 8,
+       plus one unit of room for the bank's 2.8% 3-sigma ratio error).
+     - ``tests/test_bias_sources.py`` (no bias current typed into a deck,
+       the include equal to the bank's defaults). Rows bank_mismatch_ch1
+       and bank_mismatch_ch4. Every row at four corners in the whole
+       sign-off (README). Design note taper-at-low-reference.
+   * - R23
+     - ss at 85 C and 1.62 V with 8.5 uA read 433 to 576 uV, and the OTA's
+       least Vds - Vdsat was 36.6 mV there.
+     - serious
+     - The fourth corner ss_hot. The OTA's NMOS cascodes and sinks were
+       widened and its cascode bias diodes resized, so that it keeps its
+       headroom at k1 = 14.
+     - Project row ota_headroom (at least 50 mV, biased from the bank at
+       channels 1 and 2) with ota_gain. Crossings ff_cold_high,
+       ss_hot_low_typical_rc and ss_hot_high (doc/crossings.rst). Design
+       note ota-headroom-bank-bias.
+   * - R24
+     - seq_tb wrote the vvp's absolute path into the d_cosim line, ngspice
+       lowercased it, and the co-simulation waited forever in a clone whose
+       path has capital letters.
+     - serious
+     - d_cosim gets a name relative to the run folder. vvp writes a marker
+       when it starts, and the script fails if it is missing after 60 s,
+       with the whole ngspice run capped at 300 s.
+     - ``.ci/run`` in a clean clone at a path with capital letters (README).
+       Design note sequencer-cosim-path.
+   * - R25
+     - The OTA's bias input held the bank's output at 0.40 V at ss_cold,
+       where the bank's output cascode was in triode, and no row ran the
+       bank.
+     - serious
+     - The bank's mirror and cascode units went from 6 um to 24 um wide and
+       its cascode-bias diode from 1 um to 2.5 um. The bank bench loads every
+       output with an OTA in hold.
+     - Project row bank_ratio (each output's ratio error at most 1% at every
+       corner). Design note bank-cascode-at-ota-load.
+   * - R26
+     - The pad row read the 0.3 V stimulus itself, and the clamps never
+       conducted.
+     - serious
+     - Both over-range rows drive the pin 1 V beyond either rail through
+       500 Ohm. The pad row judges the largest voltage across the SHA's
+       input switches against 1.95 V. The pad became a two-stage clamp with
+       a 10 kOhm series resistor.
+     - overrange met at every corner. pad_overrange is unmet (at least the
+       supply plus the core's excursion across the off switch) and stands
+       in signoff/pending with three recorded attempts (design note
+       pad-overrange-switch-stress).
+   * - R27
+     - The model never meets channel 1 on transistors, types its read
+       windows in and gives no budget split.
+     - serious
+     - Not done yet. It is the next work on the model (channel 1 on
+       transistors, windows from phase_gen's edges, the budget split and
+       the mux charge in the INL).
+     - Open. model_agreement (channel 4) and model_settling are met at
+       every corner.
+   * - R28
+     - Tests let a factor of 2 or a swapped sign pass.
+     - moderate
+     - The over-range test has its worst pair first as well as last, the
+       slice-branch test compares mult and m (a missing one counts as 1),
+       the frame's opening check is tested at -0.5 V with a 4 mV miss
+       (passes) and a 6 mV miss (fails), and samux4/frame.py fails a run
+       whose reference slot did not last 400 ns longer.
+     - ``tests/test_overrange.py``, ``tests/test_slice_branch.py``,
+       ``tests/test_frame.py``. The model's own tests are part of the next
+       work on the model.
+   * - R29
+     - The slice's input pair, fold sources and guard rings fall short of a
+       drawn analog core, and 60% of it is empty.
+     - moderate
+     - Not done yet. The slice is redrawn when every other block is drawn.
+     - Open.
+   * - R30
+     - With exactly complementary enables the read jumps 0.84 mV.
+     - moderate
+     - The mux bench sweeps en1 against en1b by 100 ps each way, and the
+       PMOS dummies went from 7.5 um to 8.3 um.
+     - mux_charge, worst over the sweep, met at every corner.
+   * - R31
+     - A new user meets an empty netlist, pages of Magic output and a
+       datasheet without conditions.
+     - minor
+     - Magic's output now goes to logs under build/layout. The rest is part
+       of the next work on the model and the datasheet.
+     - Open, apart from the Magic logs.

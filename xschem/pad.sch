@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Input pad cell: dual-diode clamp on the pin side, poly series resistor, secondary clamp on the core side} -200 -260 0 0 0.3 0.3 {}
-T {10 kOhm at tt lets the core-side clamps D3 and D4 take over from D1 and D2 with the pin beyond a rail.
-With Cs and D3, D4 the track time constant is about 45 ns, 11 of them in the 500 ns acquisition.} 60 -40 0 0 0.2 0.2 {}
+T {Input pad cell: dual-diode clamp on the pin side, poly series resistor to the core} -200 -260 0 0 0.3 0.3 {}
+T {1 kOhm at tt and 27 C keeps the track time constant with Cs = 3 pF near 6 ns} 60 -40 0 0 0.2 0.2 {}
 T {Clamps take 50 mA, the share of a 2 kV HBM pulse that reaches this secondary clamp behind the pad ring.
 Each junction is drawn 5 um x 10 um (area 50 um2, edge 30 um), 1.7 mA per um of edge, against the 2.6 mA
 per um implied by the kit's analog ESD pad (sky130_ef_io analog pads, cell sky130_ef_io__analog_esd_pad:
@@ -22,7 +21,7 @@ C {iopin.sym} -300 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -140 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1
 W=1.41
-L=43
+L=3.15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -45,19 +44,3 @@ spiceprefix=X
 }
 C {lab_pin.sym} -200 30 0 0 {name=l6 lab=pin}
 C {lab_pin.sym} -200 90 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/diode.sym} 200 -60 0 0 {name=D3
-model=diode_pd2nw_05v5_esd
-area=500
-perim=94.9
-spiceprefix=X
-}
-C {lab_pin.sym} 200 -90 0 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 200 -30 0 0 {name=l9 lab=core}
-C {sky130_fd_pr/diode.sym} 200 60 0 0 {name=D4
-model=diode_pw2nd_05v5_esd
-area=685
-perim=0
-spiceprefix=X
-}
-C {lab_pin.sym} 200 30 0 0 {name=l10 lab=core}
-C {lab_pin.sym} 200 90 0 0 {name=l11 lab=vss}
