@@ -133,6 +133,10 @@ def row_cells(row, values):
         at_corner = [(where, v) for where, v in found if re.split(r"[ ,]", where)[0] == corner]
         if not at_corner:
             cells.append("")
+        elif all("3sigma" in where for where, _ in at_corner):
+            # mean less and plus three sigma, so the larger side is the figure
+            worst = max(abs(v) for _, v in at_corner)
+            cells.append(f"{figure(worst)} (3 sigma)")
         elif len(at_corner) == 1:
             where, value = at_corner[0]
             statistic = " (sigma)" if "sigma" in where else ""

@@ -88,3 +88,7 @@ From the first two, the overrange row needs only a clamp that limits what the co
 | 20 kOhm, D1 and D2 of 200 um2, D3 and D4 of 2000 um2 | | 2450 mV | +466 mV, -358 mV | 1.96 nA |
 
 Four times the core-side junction and twice the resistor buy 55 mV, and the leakage is at the 2 nA limit. The 20 kOhm pads would also give a track time constant near 150 ns, far too slow for the acquisition. None of these was kept. The excursion stays near 0.45 V, so the switch stress stays at the supply plus about 0.45 V, as the analysis above predicts.
+
+### The two-stage clamp taken out
+
+The whole sign-off at 54149d2 ran with the 10 kOhm two-stage pad. Every row but pad_overrange was met there, overrange at 1.42, 3.61, 4.09 and 3.73 mV at tt, ss_cold, ss_hot and ff_hot. But the frame bench's ch1_history figure, channel 1's read against the same read one frame later with the same input, rose from a few microvolts to 66.8 uV at tt, 643 uV at ss_cold and 777 uV at ss_hot (5.4 uV at ff_hot). The 10 kOhm and the core-side junctions no longer let the sample acquire within the track time at the slow corners, which a converter would see as a frame-to-frame memory of about three LSB. The function rows miss this because they read the first frame after power-up. We returned the pad to its 1 kOhm single-stage clamp.
