@@ -92,10 +92,10 @@ set phase_y0 9.5
 set phase_pitch 2.0
 set phases {p1p p1pb p1 p1b p2 p2b}
 set switch_y 33.5
-set bus_y0 47.0
+set bus_y0 43.8
 set bus_pitch 1.6
 set bus_width 0.5
-set buses {inp inn vcm bottom_p bottom_n outp outn cmref cmctl ibias sum_n sum_p}
+set buses {mid_p mid_n inp inn vcm bottom_p bottom_n outp outn cmref cmctl ibias sum_n sum_p}
 set array_x0 14.0
 # unit pitch leaves two bottom-plate tracks in every column gap
 set array_pitch_x 26.0
@@ -302,6 +302,12 @@ proc place_switch {name x w l gate net_left net_right} {
         set x_strip [expr {$x + $sign * $strip}]
         set x_up [expr {$x + $sign * 0.9}]
         rect metal1 [expr {$x_strip - 0.115}] [expr {$::switch_y + $strip_top - 0.1}] [expr {$x_strip + 0.115}] $jog
+        if {$net eq "vss"} {
+            # shunt source onto the guard ring's own vss tap
+            hwire metal1 $jog $x_strip [expr {$x - 1.45}] 0.3
+            vwire metal1 [expr {$x - 1.45}] $jog $::switch_y 0.3
+            continue
+        }
         hwire metal1 $jog $x_strip $x_up 0.3
         vwire metal1 $x_up $jog $::bus($net) 0.3
         stack $x_up $::bus($net) metal1 metal2
@@ -311,14 +317,21 @@ proc place_switch {name x w l gate net_left net_right} {
 
 set gate_points {}
 # sizes as in the schematic
-place_switch MI1N 22 5 0.15 p1 bottom_p inp
-place_switch MI1P 26 10 0.35 p1b bottom_p inp
-place_switch MI2N 32 5 0.15 p1 bottom_n inn
-place_switch MI2P 36 10 0.35 p1b bottom_n inn
-place_switch MF1N 46 10 0.15 p2 bottom_p outp
-place_switch MF1P 50 20 0.35 p2b bottom_p outp
-place_switch MF2N 56 10 0.15 p2 bottom_n outn
-place_switch MF2P 60 20 0.35 p2b bottom_n outn
+# input T: outer pair, inner pair, shunt to vss
+place_switch MI1N 22 5 0.15 p1 mid_p inp
+place_switch MI1P 26 10 0.35 p1b mid_p inp
+place_switch MI3N 32 5 0.15 p1 bottom_p mid_p
+place_switch MI3P 36 10 0.35 p1b bottom_p mid_p
+place_switch MS1N 42 5 0.15 p1b vss mid_p
+place_switch MI2N 48 5 0.15 p1 mid_n inn
+place_switch MI2P 52 10 0.35 p1b mid_n inn
+place_switch MI4N 58 5 0.15 p1 bottom_n mid_n
+place_switch MI4P 62 10 0.35 p1b bottom_n mid_n
+place_switch MS2N 68 5 0.15 p1b vss mid_n
+place_switch MF1N 78 10 0.15 p2 bottom_p outp
+place_switch MF1P 82 20 0.35 p2b bottom_p outp
+place_switch MF2N 88 10 0.15 p2 bottom_n outn
+place_switch MF2P 92 20 0.35 p2b bottom_n outn
 place_switch MT1N 150 4 0.15 p1p sum_p vcm
 place_switch MT1P 154 8 0.35 p1pb sum_p vcm
 place_switch MT2N 164 4 0.15 p1p sum_n vcm

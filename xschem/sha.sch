@@ -138,7 +138,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 320 490 0 1 {name=l35 lab=bottom_p}
+C {lab_pin.sym} 320 490 0 1 {name=l35 lab=mid_p}
 C {lab_pin.sym} 280 520 0 0 {name=l36 lab=p1}
 C {lab_pin.sym} 320 550 0 1 {name=l37 lab=inp}
 C {lab_pin.sym} 320 520 0 1 {name=l38 lab=vss}
@@ -157,7 +157,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 620 550 0 1 {name=l39 lab=bottom_p}
+C {lab_pin.sym} 620 550 0 1 {name=l39 lab=mid_p}
 C {lab_pin.sym} 580 520 0 0 {name=l40 lab=p1b}
 C {lab_pin.sym} 620 490 0 1 {name=l41 lab=inp}
 C {lab_pin.sym} 620 520 0 1 {name=l42 lab=vdd}
@@ -175,7 +175,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 490 0 1 {name=l43 lab=bottom_n}
+C {lab_pin.sym} 920 490 0 1 {name=l43 lab=mid_n}
 C {lab_pin.sym} 880 520 0 0 {name=l44 lab=p1}
 C {lab_pin.sym} 920 550 0 1 {name=l45 lab=inn}
 C {lab_pin.sym} 920 520 0 1 {name=l46 lab=vss}
@@ -193,7 +193,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 550 0 1 {name=l47 lab=bottom_n}
+C {lab_pin.sym} 1220 550 0 1 {name=l47 lab=mid_n}
 C {lab_pin.sym} 1180 520 0 0 {name=l48 lab=p1b}
 C {lab_pin.sym} 1220 490 0 1 {name=l49 lab=inn}
 C {lab_pin.sym} 1220 520 0 1 {name=l50 lab=vdd}
@@ -362,3 +362,118 @@ C {lab_pin.sym} 500 1100 0 0 {name=l96 lab=p1}
 C {lab_pin.sym} 500 1120 0 0 {name=l97 lab=p1b}
 C {lab_pin.sym} 700 1060 0 1 {name=l98 lab=vdd}
 C {lab_pin.sym} 700 1080 0 1 {name=l99 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=MI3N
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1270 0 1 {name=l100 lab=bottom_p}
+C {lab_pin.sym} -20 1300 0 0 {name=l101 lab=p1}
+C {lab_pin.sym} 20 1330 0 1 {name=l102 lab=mid_p}
+C {lab_pin.sym} 20 1300 0 1 {name=l103 lab=vss}
+T {inner, as the outer NMOS so the T keeps the pair symmetric} -60 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1300 0 0 {name=MI3P
+W=10
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 1270 0 1 {name=l104 lab=mid_p}
+C {lab_pin.sym} 280 1300 0 0 {name=l105 lab=p1b}
+C {lab_pin.sym} 320 1330 0 1 {name=l106 lab=bottom_p}
+C {lab_pin.sym} 320 1300 0 1 {name=l107 lab=vdd}
+T {inner, as the outer PMOS for the same on-resistance} 240 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1300 0 0 {name=MS1N
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1270 0 1 {name=l108 lab=mid_p}
+C {lab_pin.sym} 580 1300 0 0 {name=l109 lab=p1b}
+C {lab_pin.sym} 620 1330 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 620 1300 0 1 {name=l111 lab=vss}
+T {shunt to vss in hold, sinks about 1 mA from an over-ranged input} 540 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1300 0 0 {name=MI4N
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1270 0 1 {name=l112 lab=bottom_n}
+C {lab_pin.sym} 880 1300 0 0 {name=l113 lab=p1}
+C {lab_pin.sym} 920 1330 0 1 {name=l114 lab=mid_n}
+C {lab_pin.sym} 920 1300 0 1 {name=l115 lab=vss}
+T {inner, as the outer NMOS so the T keeps the pair symmetric} 840 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1300 0 0 {name=MI4P
+W=10
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1270 0 1 {name=l116 lab=mid_n}
+C {lab_pin.sym} 1180 1300 0 0 {name=l117 lab=p1b}
+C {lab_pin.sym} 1220 1330 0 1 {name=l118 lab=bottom_n}
+C {lab_pin.sym} 1220 1300 0 1 {name=l119 lab=vdd}
+T {inner, as the outer PMOS for the same on-resistance} 1140 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=MS2N
+W=5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1270 0 1 {name=l120 lab=mid_n}
+C {lab_pin.sym} 1480 1300 0 0 {name=l121 lab=p1b}
+C {lab_pin.sym} 1520 1330 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 1520 1300 0 1 {name=l123 lab=vss}
+T {shunt to vss in hold, sinks about 1 mA from an over-ranged input} 1440 1360 0 0 0.2 0.2 {}
+T {input T-switch: the shunt holds the midpoint at vss in hold, so an input beyond a rail cannot reach Cs} -60 1220 0 0 0.2 0.2 {}
