@@ -16,7 +16,7 @@ x2 probe hold vdd 0 pad
 
 * Over-range: the pin driven 1 V beyond either rail through 500 Ohm, so that
 * the clamps conduct, with 2 us ramps and then 1 ns edges.
-* The core drives a copy of the SHA's input switch pair, which takes turns
+* The core drives a copy of the SHA's input T-switch, which takes turns
 * in track (600 ns) and hold (400 ns), so the drive meets both states.
 .param middle={vdd/2} high={vdd + 1} low=-1
 Vdrive drive 0 PWL(0 {middle} 0.5u {middle} 2.5u {high} 3.5u {high} 5.5u {low} 6.5u {low} 8.5u {middle}
@@ -24,7 +24,7 @@ Vdrive drive 0 PWL(0 {middle} 0.5u {middle} 2.5u {high} 3.5u {high} 5.5u {low} 6
 Rdrive drive pin3 500
 x3 pin3 core3 vdd 0 pad
 Vcore core3 switch_source 0
-xswitch bottom switch_source p1 p1b vdd 0 input_switch
+xswitch bottom middle switch_source p1 p1b vdd 0 input_switch
 
 Vp1 p1 0 PULSE(0 {vdd} 0.1n 0.2n 0.2n 599.6n 1u)
 Bp1b p1b 0 V = v(vdd) - v(p1)
@@ -35,11 +35,17 @@ Cs bottom vcm 3p
 Sflip bottom vcm p1b 0 flip
 .model flip sw vt={vdd/2} vh=0.05 ron=200 roff=1e12
 
-* SHA input switch pair, as XMI1N and XMI1P of the sha cell
-.subckt input_switch bottom inp p1 p1b vdd vss
-XMI1N bottom p1 inp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* SHA input T-switch, as XMI1N, XMI1P, XMI3N, XMI3P and XMS1N of the sha cell
+.subckt input_switch bottom mid inp p1 p1b vdd vss
+XMI1N mid p1 inp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMI1P bottom p1b inp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMI1P mid p1b inp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI3N bottom p1 mid vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMI3P bottom p1b mid vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMS1N mid p1b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
@@ -61,7 +67,7 @@ echo "cpin_ff = $&cpin_ff"
 
 * A transient that stops early leaves its vectors short, so the figures are
 * printed only when the run reached its end.
-save v(pin3) v(core3) v(bottom) v(p1) v(p1b) v(vdd) i(Vdrive) i(Vcore)
+save v(pin3) v(core3) v(middle) v(p1) v(p1b) v(vdd) i(Vdrive) i(Vcore)
 tran 1n 9.6u
 let finish = time[length(time) - 1]
 if finish > 9.599e-6
@@ -98,16 +104,16 @@ if finish > 9.599e-6
   let core_peak_ma = vecmax(abs(i(Vcore))) * 1e3
   echo "* peaks on the 1 ns edges: clamp $&peak_in_ma mA in, $&peak_out_ma mA out, core $&core_peak_ma mA"
 
-  * every terminal pair of the two switches, junctions to their wells
+  * every terminal pair of the outer switch pair, junctions to their wells
   let n_gs = vecmax(abs(v(p1) - v(core3)))
-  let n_gd = vecmax(abs(v(p1) - v(bottom)))
+  let n_gd = vecmax(abs(v(p1) - v(middle)))
   let p_gs = vecmax(abs(v(p1b) - v(core3)))
-  let p_gd = vecmax(abs(v(p1b) - v(bottom)))
-  let ds = vecmax(abs(v(bottom) - v(core3)))
+  let p_gd = vecmax(abs(v(p1b) - v(middle)))
+  let ds = vecmax(abs(v(middle) - v(core3)))
   let n_sb = vecmax(abs(v(core3)))
-  let n_db = vecmax(abs(v(bottom)))
+  let n_db = vecmax(abs(v(middle)))
   let p_sb = vecmax(abs(v(vdd) - v(core3)))
-  let p_db = vecmax(abs(v(vdd) - v(bottom)))
+  let p_db = vecmax(abs(v(vdd) - v(middle)))
   echo "* switch nmos gs $&n_gs gd $&n_gd sb $&n_sb db $&n_db V"
   echo "* switch pmos gs $&p_gs gd $&p_gd sb $&p_sb db $&p_db V, ds $&ds V"
   let stress = n_gs

@@ -1,4 +1,4 @@
-"""The pad bench's input switch pair against XMI1N and XMI1P of the netlisted sha."""
+"""The pad bench's input T-switch against the p side of the netlisted sha's."""
 
 import re
 from pathlib import Path
@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "sha.spice"
 BENCH = ROOT / "bench" / "pad.spice"
 
-SWITCH_NAMES = ("xmi1n", "xmi1p")
-SWITCH_NODES = {"bottom_p": "bottom", "inp": "inp"}
+SWITCH_NAMES = ("xmi1n", "xmi1p", "xmi3n", "xmi3p", "xms1n")
+SWITCH_NODES = {"bottom_p": "bottom", "mid_p": "mid", "inp": "inp"}
 
 
 def sha_switches(text):
@@ -51,7 +51,7 @@ def texts():
 def test_bench_switches_equal_the_sha(texts):
     netlist, bench = texts
     ours = comparable(bench_switches(bench))
-    assert len(ours) == 2
+    assert len(ours) == len(SWITCH_NAMES)
     assert ours == comparable(sha_switches(netlist))
 
 
@@ -65,6 +65,13 @@ def test_resized_switch_is_caught(texts, old, new):
 
 def test_swapped_gate_is_caught(texts):
     netlist, bench = texts
-    changed = bench.replace("XMI1N bottom p1 ", "XMI1N bottom p1b ", 1)
+    changed = bench.replace("XMI1N mid p1 ", "XMI1N mid p1b ", 1)
+    assert changed != bench
+    assert comparable(bench_switches(changed)) != comparable(sha_switches(netlist))
+
+
+def test_shunt_to_the_wrong_rail_is_caught(texts):
+    netlist, bench = texts
+    changed = bench.replace("XMS1N mid p1b vss ", "XMS1N mid p1b vdd ", 1)
     assert changed != bench
     assert comparable(bench_switches(changed)) != comparable(sha_switches(netlist))
