@@ -88,3 +88,23 @@ From the first two, the overrange row needs only a clamp that limits what the co
 | 20 kOhm, D1 and D2 of 200 um2, D3 and D4 of 2000 um2 | | 2450 mV | +466 mV, -358 mV | 1.96 nA |
 
 Four times the core-side junction and twice the resistor buy 55 mV, and the leakage is at the 2 nA limit. The 20 kOhm pads would also give a track time constant near 150 ns, far too slow for the acquisition. None of these was kept. The excursion stays near 0.45 V, so the switch stress stays at the supply plus about 0.45 V, as the analysis above predicts.
+
+### 4. T-switch drawn in the slice
+
+We took the T-switch of attempt 2 into both the schematic of the sha and the drawn slice, on the original 1 kOhm pad. The sizes are those of attempt 2: the inner XMI3N, XMI3P, XMI4N and XMI4P repeat the outer devices (5/0.15 um NMOS, 10/0.35 um PMOS), and the shunts XMS1N and XMS2N are 5/0.15 um NMOS on p1b. In the slice the five devices of each side sit next to each other in the switch row, outer pair first, and the flip-around switches moved right to make room. The midpoints run on two short metal2 buses below the others, and each shunt's source goes straight to its own guard-ring tap on vss. The slice stays at 62,834 um2, is clean in both DRC decks and matches in LVS with 59 devices and 14 ports.
+
+The bench copies follow the schematic. The hold network of the stability and noise benches has all ten input devices, and the pad bench's copy is now the whole p-side T. The pad row still judges the pair that sees the core, which is now the outer pair with its drain on the midpoint, so a midpoint pulled to vss in hold puts the full core voltage across it.
+
+| row | tt | ss_cold | ss_hot | ff_hot | limit | source |
+|---|---|---|---|---|---|---|
+| overrange | 1.15 mV | | | 1.48 mV | 5 mV | extracted |
+| settling_slice | 0.4 uV | 7.3 uV | 25.9 uV | 0.1 uV | 250 uV | extracted |
+| droop | | | | 0.00003 uV | 125 uV | extracted |
+| noise | | | 120.9 uV | 132.5 uV | 150 uV | schematic copy |
+| differential phase margin | | | 79.5 deg | 74.4 deg | 60 deg | schematic copy |
+| common-mode phase margin | | | 74.0 deg | 74.1 deg | 45 deg | schematic copy |
+| pad_overrange | | | | 2747 mV | 1950 mV | schematic |
+
+Each figure comes from `signoff sim signoff/samux4.toml BENCH --corner CORNER`, or `signoff sim signoff/sha.toml slice --corner CORNER` for settling_slice, on the circuit of commit 788bea8 with the bench copies of commit e903bda. In the over-range run at ff_hot, channels 1, 3 and 4 read within 1.5 mV of their inputs while channel 2 is driven beyond the rails, and channel 2 reads 1.07 mV from its input in the next frame. Before the T-switch the same row read 4.59 mV at tt and 63.6 mV at ff_hot. ss_cold and ss_hot were not run for overrange.
+
+The switch stress is not mended, as the analysis above predicts. At ff_hot it reads 2747 mV against 2714 mV before, because the outer pair now has the core on one side and a midpoint held at vss on the other.
