@@ -104,7 +104,12 @@ The bench copies follow the schematic. The hold network of the stability and noi
 | differential phase margin | | | 79.5 deg | 74.4 deg | 60 deg | schematic copy |
 | common-mode phase margin | | | 74.0 deg | 74.1 deg | 45 deg | schematic copy |
 | pad_overrange | | | | 2747 mV | 1950 mV | schematic |
+| function (frame) | | 0.89 mV | | | 5 mV | extracted |
+| settling, channels 1 to 4 (frame) | | 10.4, 12.7, 12.6, 12.1 uV | | | 250 uV | extracted |
+| power (frame) | | 1.99 mW | | | 6 mW | extracted |
 
 Each figure comes from `signoff sim signoff/samux4.toml BENCH --corner CORNER`, or `signoff sim signoff/sha.toml slice --corner CORNER` for settling_slice, on the circuit of commit 788bea8 with the bench copies of commit e903bda. In the over-range run at ff_hot, channels 1, 3 and 4 read within 1.5 mV of their inputs while channel 2 is driven beyond the rails, and channel 2 reads 1.07 mV from its input in the next frame. Before the T-switch the same row read 4.59 mV at tt and 63.6 mV at ff_hot. ss_cold and ss_hot were not run for overrange.
+
+The frame bench at ss_cold (`signoff sim signoff/samux4.toml frame --corner ss_cold`) gives ch1_history_uv = 8.46 uV, channel 1's read against the frame before, so the sample still acquires within the track time through the doubled series resistance. The inner switches were therefore kept at the outer sizes.
 
 The switch stress is not mended, as the analysis above predicts. At ff_hot it reads 2747 mV against 2714 mV before, because the outer pair now has the core on one side and a midpoint held at vss on the other.
