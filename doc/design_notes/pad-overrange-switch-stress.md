@@ -92,3 +92,28 @@ Four times the core-side junction and twice the resistor buy 55 mV, and the leak
 ### The two-stage clamp taken out
 
 The whole sign-off at 54149d2 ran with the 10 kOhm two-stage pad. Every row but pad_overrange was met there, overrange at 1.42, 3.61, 4.09 and 3.73 mV at tt, ss_cold, ss_hot and ff_hot. But the frame bench's ch1_history figure, channel 1's read against the same read one frame later with the same input, rose from a few microvolts to 66.8 uV at tt, 643 uV at ss_cold and 777 uV at ss_hot (5.4 uV at ff_hot). The 10 kOhm and the core-side junctions no longer let the sample acquire within the track time at the slow corners, which a converter would see as a frame-to-frame memory of about three LSB. The function rows miss this because they read the first frame after power-up. We returned the pad to its 1 kOhm single-stage clamp.
+
+### 4. T-switch drawn in the slice
+
+We took the T-switch of attempt 2 into both the schematic of the sha and the drawn slice, on the original 1 kOhm pad. The sizes are those of attempt 2: the inner XMI3N, XMI3P, XMI4N and XMI4P repeat the outer devices (5/0.15 um NMOS, 10/0.35 um PMOS), and the shunts XMS1N and XMS2N are 5/0.15 um NMOS on p1b. In the slice the five devices of each side sit next to each other in the switch row, outer pair first, and the flip-around switches moved right to make room. The midpoints run on two short metal2 buses below the others, and each shunt's source goes straight to its own guard-ring tap on vss. The slice stays at 62,834 um2, is clean in both DRC decks and matches in LVS with 59 devices and 14 ports.
+
+The bench copies follow the schematic. The hold network of the stability and noise benches has all ten input devices, and the pad bench's copy is now the whole p-side T. The pad row still judges the pair that sees the core, which is now the outer pair with its drain on the midpoint, so a midpoint pulled to vss in hold puts the full core voltage across it.
+
+| row | tt | ss_cold | ss_hot | ff_hot | limit | source |
+|---|---|---|---|---|---|---|
+| overrange | 1.15 mV | | | 1.48 mV | 5 mV | extracted |
+| settling_slice | 0.4 uV | 7.3 uV | 25.9 uV | 0.1 uV | 250 uV | extracted |
+| droop | | | | 0.00003 uV | 125 uV | extracted |
+| noise | | | 120.9 uV | 132.5 uV | 150 uV | schematic copy |
+| differential phase margin | | | 79.5 deg | 74.4 deg | 60 deg | schematic copy |
+| common-mode phase margin | | | 74.0 deg | 74.1 deg | 45 deg | schematic copy |
+| pad_overrange | | | | 2747 mV | 1950 mV | schematic |
+| function (frame) | | 0.89 mV | | | 5 mV | extracted |
+| settling, channels 1 to 4 (frame) | | 10.4, 12.7, 12.6, 12.1 uV | | | 250 uV | extracted |
+| power (frame) | | 1.99 mW | | | 6 mW | extracted |
+
+Each figure comes from `signoff sim signoff/samux4.toml BENCH --corner CORNER`, or `signoff sim signoff/sha.toml slice --corner CORNER` for settling_slice, on the circuit of commit 788bea8 with the bench copies of commit e903bda. In the over-range run at ff_hot, channels 1, 3 and 4 read within 1.5 mV of their inputs while channel 2 is driven beyond the rails, and channel 2 reads 1.07 mV from its input in the next frame. Before the T-switch the same row read 4.59 mV at tt and 63.6 mV at ff_hot. ss_cold and ss_hot were not run for overrange.
+
+The frame bench at ss_cold (`signoff sim signoff/samux4.toml frame --corner ss_cold`) gives ch1_history_uv = 8.46 uV, channel 1's read against the frame before, so the sample still acquires within the track time through the doubled series resistance. The inner switches were therefore kept at the outer sizes.
+
+The switch stress is not mended, as the analysis above predicts. At ff_hot it reads 2747 mV against 2714 mV before, because the outer pair now has the core on one side and a midpoint held at vss on the other.
