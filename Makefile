@@ -27,7 +27,7 @@ frame: build
 
 check: test signoff
 
-test: python netlists
+test: python netlists extract
 	python3 -m pytest -q tests
 
 # Both configurations run whole, and the target fails if either does. The
