@@ -1,14 +1,19 @@
 Crossings of the operating ranges
 =================================
 
-The sign-off corners are tt, ss_cold (ss, 1.62 V, 0 C, high R and C) and
-ff_hot (ff, 1.98 V, 85 C, low R and C). The specification's ranges also
+The sign-off corners are tt, ss_cold (ss, 1.62 V, 0 C, high R and C),
+ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
+and C), each with its reference current. The specification's ranges also
 allow corners that mix these: skewed processes, a hot die at the low
-supply, and passives that sit at the other end from the transistors. Before
-we count the corners as closed, each block's shortest bench runs once at
-these crossings. They are defined in ``sweeps/crossing_corners.toml``, and
-``make crossings`` runs them through ``signoff sim`` outside CI, because
-every configuration in ``signoff/`` is run whole by CI.
+supply, a cold die at the high supply, and passives that sit at the other
+end from the transistors. Before we count the corners as closed, each
+block's shortest bench runs once at these crossings. They are defined in
+``sweeps/crossing_corners.toml``, and ``make crossings`` runs them through
+``signoff sim`` outside CI, because every configuration in ``signoff/`` is
+run whole by CI. The reference current follows the poly resistor that sets
+it (10 uA with typical passives, 8.5 uA with high, 11.5 uA with low), except
+at the last three corners, which take the locked corners' current for their
+process.
 
 .. list-table::
    :header-rows: 1
@@ -18,50 +23,78 @@ every configuration in ``signoff/`` is run whole by CI.
      - supply
      - temperature
      - R and C
+     - iref
    * - sf_cold
      - sf
      - 1.62 V
      - 0 C
      - nominal
+     - 10 uA
    * - fs_cold
      - fs
      - 1.62 V
      - 0 C
      - nominal
+     - 10 uA
    * - sf_hot_low
      - sf
      - 1.62 V
      - 85 C
      - nominal
+     - 10 uA
    * - fs_hot_low
      - fs
      - 1.62 V
      - 85 C
      - nominal
+     - 10 uA
    * - ff_hot_low
      - ff
      - 1.62 V
      - 85 C
      - nominal
+     - 10 uA
    * - ss_cold_low_rc
      - ss
      - 1.62 V
      - 0 C
      - low
+     - 11.5 uA
    * - ff_hot_high_rc
      - ff
      - 1.98 V
      - 85 C
      - high
+     - 8.5 uA
+   * - ff_cold_high
+     - ff
+     - 1.98 V
+     - 0 C
+     - nominal
+     - 11.5 uA
+   * - ss_hot_low_typical_rc
+     - ss
+     - 1.62 V
+     - 85 C
+     - nominal
+     - 8.5 uA
+   * - ss_hot_high
+     - ss
+     - 1.98 V
+     - 85 C
+     - high
+     - 8.5 uA
 
 Results
 -------
 
-Every figure below comes from one ``make -j 4 crossings`` at commit
-``2df9def``, the commit of the whole sign-off in the README. The slice bench
-simulates the extracted slice, and so do the droop and mux benches, which
-instance the sha. Every other block is on its schematic. The pad's leakage
-row is judged at 85 C and 1.98 V at every corner, as the specification asks.
+Every figure below comes from one ``make -j 3 crossings`` at commit
+``60deaf7``: the bank at k1 = 14 and k2 = 9, the OTA with its wider NMOS
+cascodes and sinks, and the pad at 1 kOhm, before the input T-switch was
+drawn. The slice bench simulates the extracted slice, and so do the droop
+and mux benches, which instance the sha. Every other block is on
+its schematic. The pad's leakage row is judged at 85 C and 1.98 V at every
+corner, as the specification asks.
 
 .. list-table::
    :header-rows: 1
@@ -80,77 +113,91 @@ row is judged at 85 C and 1.98 V at every corner, as the specification asks.
      - met
    * - pad
      - pad, pad_overrange
-     - 350 mV
-     - 300 mV
-     - every corner
-     - met
+     - 1950 mV
+     - 2877 mV
+     - ff_cold_high (2350 mV at best)
+     - missed at every corner, listed with the sign-off corners
    * - ota
      - ota_op, ota_gain
      - 60 dB
-     - 60.8 dB
-     - fs_hot_low
-     - met
+     - 54.8 dB
+     - fs_hot_low (56.2 dB at ff_hot_low, 58.6 dB at sf_hot_low)
+     - missed, listed
+   * - ota
+     - ota_op, ota_headroom
+     - 50 mV
+     - 2.2 mV
+     - fs_hot_low (25.5 mV at ff_hot_low)
+     - missed, listed
    * - ota and cmfb
      - stability, stability_dm
      - 60 deg
-     - 77.1 deg
+     - 75.4 deg
      - fs_hot_low
      - met
    * - ota and cmfb
      - stability, stability_cm
      - 45 deg
-     - 73.6 deg
+     - 69.5 deg
      - fs_cold
      - met
    * - sha
      - droop, droop
      - 125 uV
-     - 0.006 uV
-     - fs_hot_low
+     - 0.0017 uV
+     - ss_cold_low_rc
      - met
    * - outmux
      - mux, mux_charge
      - 2 mV
-     - 0.93 mV
-     - fs_hot_low
+     - 1.78 mV
+     - ff_hot_low
      - met
    * - phase_gen
      - phases, phase_p1p_lead
      - 0.5 ns
-     - 0.91 ns
-     - ff_hot_high_rc
+     - 0.84 ns
+     - ff_cold_high
      - met
    * - phase_gen
      - phases, phase_enable_order
      - 0 ns
-     - 0.24 ns
-     - ff_hot_high_rc
+     - 0.23 ns
+     - ff_cold_high
      - met
    * - phase_gen
      - phases, phase_nonoverlap
      - 0.1 ns
-     - 0.74 ns
-     - ff_hot_high_rc
+     - 0.73 ns
+     - ff_cold_high
      - met
    * - bias_bank
-     - bank (no row)
-     - none
-     - 0.12% ratio error
-     - ff_hot_high_rc
-     - printed
+     - bank, bank_ratio
+     - 1 %
+     - 0.091 %
+     - sf_cold
+     - met
    * - sha (extracted)
      - slice, settling_slice
      - 250 uV
-     - 34.4 uV
-     - fs_hot_low
+     - 19.8 uV
+     - ss_hot_high
      - met
 
-The mux's on-resistance peaks at 1096 Ohm at ss_cold_low_rc. Its charge at
-the read is largest where the NMOS is slow and the PMOS fast (fs_hot_low).
-Before the PMOS dummies went from 6.5 to 7.5 um it reached 2.21 mV there,
-over its 2 mV share (``make crossings`` at ``91cc707``), see the note on the
-mux charge. The bank's outputs stay within 0.12% of 100 uA and 60 uA at
-every crossing.
+The bank's least saturation margin at the OTAs' bias inputs is 72 mV, at
+ss_cold_low_rc. The mux's on-resistance peaks at 1096 Ohm at
+ss_cold_low_rc, and its charge at the read, worst over the enable skew
+sweep, is largest at ff_hot_low (1.78 mV). At the hot, low-supply crossings the reference runs at
+10 uA, so channel 1's OTA carries 140 uA at 1.62 V, more than at ss_hot.
+There the PMOS cascode on outp, M6, is left with 2.2 mV (fs_hot_low) and
+25.5 mV (ff_hot_low) above its Vdsat with outp at 1.05 V, while the fold
+source M4 below it keeps 113 to 128 mV. The cascode bias diode M19 sets that
+split, but moving it toward M6 takes headroom from M4 on channel 2 at
+ss_cold, which is the least margin at the sign-off corners (66 mV). Both
+misses are listed in signoff/pending (crossing_ota_headroom and
+crossing_ota_gain). A mend needs more room at the top of the swing, for
+example wider fold sources or cascodes, in the schematic and the drawn
+slice.
 
 The OTA's gain at the ends of the swing
 ---------------------------------------
