@@ -16,6 +16,11 @@ run. Figures marked ``2df9def`` come from the whole sign-off at that
 commit, after the bank took the model's ratios, the OTA its longer PMOS
 cascodes and the mux its wider PMOS dummies.
 
+The signed-off design was then reviewed as a whole, with held-out decks that
+drive the top from its own ports (R21 to R31). What covers R21 to R26, R28
+and R30 was run in the whole sign-off that the README names. R27, R29 and
+R31 are open and name the later work that covers them.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 28 9 30 28
@@ -266,9 +271,11 @@ cascodes and the mux its wider PMOS dummies.
        widened and its cascode bias diodes resized, so that it keeps its
        headroom at k1 = 14.
      - Project row ota_headroom (at least 50 mV, biased from the bank at
-       channels 1 and 2) with ota_gain. Crossings ff_cold_high,
-       ss_hot_low_typical_rc and ss_hot_high (doc/crossings.rst). Design
-       note ota-headroom-bank-bias.
+       channels 1 and 2) with ota_gain, met at the four corners. Crossings
+       ff_cold_high, ss_hot_low_typical_rc and ss_hot_high met
+       (doc/crossings.rst). At the hot, low-supply crossings with 10 uA both
+       rows miss, and the misses stand in signoff/pending. Design note
+       ota-headroom-bank-bias.
    * - R24
      - seq_tb wrote the vvp's absolute path into the d_cosim line, ngspice
        lowercased it, and the co-simulation waited forever in a clone whose
@@ -295,12 +302,16 @@ cascodes and the mux its wider PMOS dummies.
      - serious
      - Both over-range rows drive the pin 1 V beyond either rail through
        500 Ohm. The pad row judges the largest voltage across the SHA's
-       input switches against 1.95 V. The pad became a two-stage clamp with
-       a 10 kOhm series resistor.
+       input switches against 1.95 V. Each input switch became a T-switch
+       (two transmission gates in series, the midpoint shunted to vss in
+       hold) in the schematic and the slice. A 10 kOhm two-stage clamp also
+       met the over-range row, but left up to 0.78 mV of frame-to-frame
+       memory at the slow corners and was taken out.
      - overrange met at every corner. pad_overrange is unmet (at least the
        supply plus the core's excursion across the off switch) and stands
-       in signoff/pending with three recorded attempts (design note
-       pad-overrange-switch-stress).
+       in signoff/pending with three recorded attempts (design note on
+       input switches beyond the rails). The absolute maximum input is in
+       the README.
    * - R27
      - The model never meets channel 1 on transistors, types its read
        windows in and gives no budget split.
