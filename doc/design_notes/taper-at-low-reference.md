@@ -25,4 +25,4 @@ At these ratios the OTA lost its headroom at the bottom of the swing (ota-headro
 | power at tt | 1.80 mW | 2.61 mW |
 | taper, tapered against untapered at tt | 70.7 % | 73.7 % |
 
-The taper figure at 54149d2 is from `signoff sim signoff/samux4.toml taper --corner tt` after the bench's fix (bank-gate-line-start). The other figures at 54149d2 come from the whole sign-off, `make signoff`, slice extracted.
+The taper figure at 54149d2 is from `signoff sim signoff/samux4.toml taper --corner tt` after the bench's fix (bank-gate-line-start). The other figures at 54149d2 come from the whole sign-off, `make signoff`, slice extracted, which ran with a 10 kOhm two-stage pad that was later taken out again (see the note on input switches beyond the rails).
