@@ -1,11 +1,10 @@
 """The pad bench's input T-switch against the p side of the netlisted sha's."""
 
-import re
 from pathlib import Path
 
 import pytest
 
-from test_sha_hold import normalised, parse
+from test_sha_hold import comparable, parse, renamed, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "sha.spice"
@@ -16,29 +15,11 @@ SWITCH_NODES = {"bottom_p": "bottom", "mid_p": "mid", "inp": "inp"}
 
 
 def sha_switches(text):
-    match = re.search(r"^\.subckt sha .*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise ValueError("no .subckt sha in the netlist")
-    devices = []
-    for name, nodes, model, params in parse(match.group(0)):
-        if name in SWITCH_NAMES:
-            devices.append((name, [SWITCH_NODES.get(n, n) for n in nodes], model, params))
-    return devices
+    return renamed(parse(subcircuit(text, "sha")), lambda name: name in SWITCH_NAMES, SWITCH_NODES)
 
 
 def bench_switches(text):
-    match = re.search(r"^\.subckt input_switch .*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise ValueError("no .subckt input_switch in the bench")
-    return parse(match.group(0))
-
-
-def comparable(devices):
-    rows = []
-    for device in devices:
-        model, nodes, sizes = normalised(device, True)
-        rows.append((model, nodes, tuple(sorted((k, round(v, 4)) for k, v in sizes.items()))))
-    return sorted(rows)
+    return parse(subcircuit(text, "input_switch"))
 
 
 @pytest.fixture(scope="module")

@@ -98,11 +98,31 @@ def differences(netlist_text, copy_text):
     return missing
 
 
-def sha_subcircuit(text):
-    match = re.search(r"^\.subckt sha .*?^\.ends", text, re.M | re.S | re.I)
+def subcircuit(text, name):
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
     if not match:
-        raise ValueError("no .subckt sha in the netlist")
+        raise ValueError(f"no .subckt {name} in the text")
     return match.group(0)
+
+
+def sha_subcircuit(text):
+    return subcircuit(text, "sha")
+
+
+def renamed(devices, keep, nodes):
+    """The devices that keep accepts by name, with their nodes renamed"""
+    return [(name, [nodes.get(n, n) for n in pins], model, params)
+            for name, pins, model, params in devices if keep(name)]
+
+
+def comparable(devices):
+    """Model, nodes and sizes of each device, sorted; a missing mult or m counts as 1"""
+    rows = []
+    for device in devices:
+        model, nodes, sizes = normalised(device, True)
+        sizes = {"mult": 1.0, "m": 1.0, **sizes}
+        rows.append((model, nodes, tuple(sorted((k, round(v, 4)) for k, v in sizes.items()))))
+    return sorted(rows)
 
 
 def hold_network(text):

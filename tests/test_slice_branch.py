@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from test_sha_hold import normalised, parse
+from test_sha_hold import comparable, parse, renamed, subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "outmux.spice"
@@ -16,31 +16,11 @@ BRANCH_NODES = {"in1p": "in", "outp": "out", "en1": "en", "en1b": "enb"}
 
 
 def outmux_branch(text):
-    match = re.search(r"^\.subckt outmux .*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise ValueError("no .subckt outmux in the netlist")
-    devices = []
-    for device in parse(match.group(0)):
-        name, nodes, model, params = device
-        if name.endswith("1p"):
-            devices.append((name, [BRANCH_NODES.get(n, n) for n in nodes], model, params))
-    return devices
+    return renamed(parse(subcircuit(text, "outmux")), lambda name: name.endswith("1p"), BRANCH_NODES)
 
 
 def bench_branch(text):
-    match = re.search(r"^\.subckt branch .*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise ValueError("no .subckt branch in the bench")
-    return parse(match.group(0))
-
-
-def comparable(devices):
-    rows = []
-    for device in devices:
-        model, nodes, sizes = normalised(device, True)
-        sizes = {"mult": 1.0, "m": 1.0, **sizes}
-        rows.append((model, nodes, tuple(sorted((k, round(v, 4)) for k, v in sizes.items()))))
-    return sorted(rows)
+    return parse(subcircuit(text, "branch"))
 
 
 @pytest.fixture(scope="module")
