@@ -169,6 +169,18 @@ def results_table(config, values):
     return "\n".join(lines)
 
 
+def pending_lines():
+    """A sentence naming the specification rows that stand open in signoff/pending"""
+    path = ROOT / "signoff" / "pending"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing")
+    rows = [line.split()[0].split(":")[2] for line in path.read_text().splitlines()
+            if line.startswith("samux4:spec:")]
+    if not rows:
+        return []
+    return [f"Not met, and listed in signoff/pending with the attempts made: {', '.join(rows)}.", ""]
+
+
 def slice_and_ota(data, channel, ratio):
     output = "1" if channel == 1 else "4"
     ota = model.Ota(**data["ota"][output][f"{ratio:g}"])
@@ -300,6 +312,7 @@ def document(run, values, slice_values, models):
         "",
         results_table("samux4", values),
         "",
+        *pending_lines(),
         "The drawn slice has its own configuration (sha), judged on its extracted layout.",
         "",
         results_table("sha", slice_values),
