@@ -2,7 +2,7 @@
 
 samux4 is a four-channel sampled analog multiplexer in SKY130. It sits in front of the shared 12-bit converter of an X-ray flat-panel readout ASIC. Four flip-around sample-and-hold amplifiers (SHAs) sample their differential inputs together on a convert pulse, and a transmission-gate mux then hands each held value to the converter's 1 pF-a-side sampling capacitors in its own 90 ns slot, one frame every microsecond. Each read must settle within 250 uV, about one LSB on a 1 V peak-to-peak differential full scale, down to a 1.62 V supply.
 
-The SHAs are biased by tapering. Channel 1 has to flip around and drive the converter load within its first slot, while channels 2 to 4 have already flipped before their slots open and only restore their output after the load is connected. The bias bank therefore gives channel 1 a mirror ratio of k1 = 10 and channels 2 to 4 a ratio of k2 = 6 (of a 10 uA reference), the smallest ratios that the error model allows at the slow corner. An added output capacitance Co on each SHA holds channels 2 to 4 near their value when the load connects, which is what makes the lower ratio enough. The idea follows the bias-tapered SHA bank of Grace, Walder and von der Lippe, "Multiplexed Oversampling Digitizer in 65 nm CMOS for Column-Parallel CCD Readout" (Lawrence Berkeley National Laboratory, 2011), Section III.
+The SHAs are biased by tapering. Channel 1 has to flip around and drive the converter load within its first slot, while channels 2 to 4 have already flipped before their slots open and only restore their output after the load is connected. The bias bank therefore gives channel 1 a mirror ratio of k1 = 14 and channels 2 to 4 a ratio of k2 = 9 of the reference current iref. These are the smallest ratios that the error model allows at the slowest corner (ss, 85 C, 1.62 V, with iref 15% low), plus one unit of room for the bank's own mismatch. An added output capacitance Co on each SHA holds channels 2 to 4 near their value when the load connects, which is what makes the lower ratio enough. The idea follows the bias-tapered SHA bank of Grace, Walder and von der Lippe, "Multiplexed Oversampling Digitizer in 65 nm CMOS for Column-Parallel CCD Readout" (Lawrence Berkeley National Laboratory, 2011), Section III.
 
 ```
  in1p/n ─ pad ─┐                                     ┌──────── outp/outn ─> converter (1 pF a side)
@@ -12,67 +12,94 @@ The SHAs are biased by tapering. Channel 1 has to flip around and drive the conv
               iref ─> bias_bank (k1, k2, k2, k2)   phase_gen <── trk, sel1..4 <── seq <── clk, convert, rst_n
 ```
 
-One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its extracted netlist. The other blocks are schematics. The generated datasheet, doc/datasheet.md, has the ports, the operating range, every result with its source, the model and its plots.
+One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its flat extracted netlist. The other blocks are schematics. The generated datasheet, doc/datasheet.md, has the ports, the operating range, every result with its source, the model and its plots.
 
 ## Results
 
-Every figure below comes from one whole sign-off run, `make signoff` at commit 2df9def on 8 cores, which leaves them in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. Both configurations ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V. Mismatch rows hold over 30 fixed-seed samples at ss_cold. An empty cell is a corner at which the row is not judged.
+Every figure below comes from one whole sign-off: `.ci/run` in a clean clone at commit 9c11332, whose `make check` runs both configurations whole and leaves the figures in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. samux4 ended SIGNOFF OPEN, with pad_overrange the one row not met and listed in signoff/pending, and sha ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist.
 
-| row | limit | tt | ss_cold | ff_hot | bench | source |
-|---|---|---|---|---|---|---|
-| function (worst \|read - input\|) | 5 mV | 0.16 | 0.10 | 0.36 | frame | extracted |
-| settling, channel 1 | 250 uV | 17.5 | 48.1 | 39.8 | frame | extracted |
-| settling, channel 2 | 250 uV | 36.6 | 79.8 | 25.6 | frame | extracted |
-| settling, channel 3 | 250 uV | 20.7 | 75.3 | 0.1 | frame | extracted |
-| settling, channel 4 | 250 uV | 33.7 | 77.8 | 22.8 | frame | extracted |
-| settling of the slice alone (sha configuration) | 250 uV | 17.9 | 29.1 | 40.5 | slice | extracted |
-| power | 6 mW | 1.80 | | | frame | extracted |
-| droop over 400 ns | 125 uV | | | 0.002 | droop | extracted |
-| noise (estimate from .noise plus kT/C) | 150 uV rms | 126.1 | 120.5 | 131.8 | noise | schematic copy |
-| mismatch, channel 1, worst sample | 250 uV | | 169.1 | | mismatch | extracted |
-| mismatch, channel 4, worst sample | 250 uV | | 113.2 | | mismatch | extracted |
-| offset sigma, channel 1 | 3 mV | | 1.82 | | mismatch | extracted |
-| offset sigma, channel 4 | 3 mV | | 2.29 | | mismatch | extracted |
-| pad leakage | 2 nA | 0.046 | 0.046 | 0.046 | pad | schematic |
-| differential phase margin | 60 deg | 79.4 | 80.7 | 77.0 | stability | schematic copy |
-| common-mode phase margin | 45 deg | 76.1 | 74.9 | 76.6 | stability | schematic copy |
-| start-up common mode | 20 mV | 2.82 | 3.33 | 2.34 | startup | extracted |
-| model against transistors, channel 4 | 50 uV | 21.0 | 17.3 | 41.6 | model | model and extracted |
-| sequencer bench failures | 0 | 0 | | | seq_tb | RTL, phase_gen schematic |
-| outputs unknown after reset | 0 | 0 | | | seq_tb | RTL |
-| routing violations | 0 | 0 | | | seq_flow | RTL through the flow |
-| worst slack, slow corner | 0 ns | 0.271 | | | seq_flow | RTL through the flow |
-| worst slack, fast corner | 0 ns | 0.123 | | | seq_flow | RTL through the flow |
-| taper saving (stretch) | 85 % | 70.7 | 70.7 | 70.7 | taper | extracted |
-| INL (stretch) | 0.5 LSB | 0.017 | 0.030 | 0.027 | model | model |
+Each corner carries its reference current, which every deck and command takes from the corner (the parameter iref), because an untrimmed reference built on a poly resistor follows the resistor corner.
 
-The project's own rows come from the same run.
-
-| row | limit | tt | ss_cold | ff_hot | bench | source |
-|---|---|---|---|---|---|---|
-| settling predicted by the model, worst channel | 125 uV | 45.4 | 91.1 | 31.6 | model | model |
-| mux charge at the read | 2 mV | 0.24 | 0.22 | 0.56 | mux | extracted |
-| one channel driven 0.3 V beyond the rails, worst read | 5 mV | 0.36 | 0.76 | 2.53 | overrange | extracted |
-| pad core excursion with the pin 0.3 V beyond a rail | 350 mV | 300 | 300 | 300 | pad | schematic |
-| OTA gain at the ends of the swing | 60 dB | 67.4 | 65.4 | 66.8 | ota_op | schematic |
-| p1p leads p1 | 0.5 ns | 1.17 | 1.72 | 0.91 | phases | schematic |
-| en1 follows p2 | 0 ns | 0.30 | 0.43 | 0.24 | phases | schematic |
-| p1 and p2 apart | 0.1 ns | 1.00 | 1.56 | 0.74 | phases | schematic |
-
-The sha configuration has zero DRC errors in KLayout's and Magic's full rules and an LVS match (53 devices and 14 ports). `signoff/pending` is empty, and all four planted faults are caught in the same run (table under Faults). `signoff run --release` on both configurations at commit cc8d9bb, whose circuit is that of 2df9def, also ended SIGNOFF PASS for samux4 (18 minutes on 8 cores) and for sha.
-
-The corners were also crossed outside CI (`make crossings`, doc/crossings.rst). Every block's short bench passes at sf and fs at 0 C and 1.62 V, sf, fs and ff at 85 C and 1.62 V, and ss and ff against the other end of R and C. A frame at ss_cold with reltol = 1e-5 and a 0.2 ns largest step (`make accuracy`, on the earlier bank and OTA) moved every settling figure by 0.12 uV or less.
-
-### Taper from the model
-
-The model gives, for each channel, the smallest mirror ratio that keeps its predicted settling within 125 uV at ss_cold with the extracted slice: 10 for channel 1 and 6 for channels 2 to 4. The bank followed it from k1 = 12 and k2 = 7, and the whole sign-off stayed green.
-
-| bank | power at tt | tapered against untapered | settling worst, ss_cold | mismatch worst sample, channel 1 | run |
+| corner | process | supply | temperature | R and C | iref |
 |---|---|---|---|---|---|
-| k1 = 12, k2 = 7 | 2.11 mW | 69.2 % | 29.1 uV | 18.6 uV | `make signoff` at b4329ae |
-| k1 = 10, k2 = 6 | 1.80 mW | 70.7 % | 79.8 uV | 169.1 uV | `make signoff` at 2df9def |
+| tt | tt | 1.8 V | 27 C | typical | 10 uA |
+| ss_cold | ss | 1.62 V | 0 C | high | 8.5 uA |
+| ss_hot | ss | 1.62 V | 85 C | high | 8.5 uA |
+| ff_hot | ff | 1.98 V | 85 C | low | 11.5 uA |
 
-The ratio of tapered to untapered current hardly moves, because both ratios came down together, but the bank and its OTAs draw 15% less. The second run also has the OTA's longer PMOS cascodes and the mux's wider PMOS dummies.
+The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V at every corner. Mismatch rows hold over 30 fixed-seed samples at ss_cold. An empty cell is a corner at which the row is not judged.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench | source |
+|---|---|---|---|---|---|---|---|
+| function_tt | at most 5 mV | 1.14 |  |  |  | frame | extracted |
+| function | at most 5 mV | 1.14 | 0.886 | 0.937 | 1.07 | frame | extracted |
+| settling_ch1 | at most 250 uV | 0.447 | 10.4 | 34.9 | 0.357 | frame | extracted |
+| settling_ch2 | at most 250 uV | 1.23 | 12.7 | 44.2 | 0.496 | frame | extracted |
+| settling_ch3 | at most 250 uV | 1.57 | 12.6 | 44 | 0.308 | frame | extracted |
+| settling_ch4 | at most 250 uV | 1.25 | 12.7 | 44.2 | 1.68 | frame | extracted |
+| droop | at most 125 uV |  |  |  | 3.03e-05 | droop | extracted |
+| noise | at most 150 uV rms | 126.6 | 120.9 | 120.9 | 132.5 | noise | schematic copy |
+| mismatch_ch1 | at most 250 uV |  | 22.4 (worst of 30) |  |  | mismatch | extracted |
+| mismatch_ch4 | at most 250 uV |  | 18.3 (worst of 30) |  |  | mismatch | extracted |
+| offset_ch1 | at most 3 mV |  | 1.52 (sigma) |  |  | mismatch | extracted |
+| offset_ch4 | at most 3 mV |  | 1.89 (sigma) |  |  | mismatch | extracted |
+| pad_leakage | at most 2 nA | 0.0465 | 0.0465 | 0.0465 | 0.0465 | pad | schematic |
+| power | at most 6 mW | 2.61 |  |  |  | frame | extracted |
+| stability_dm | at least 60 deg | 77.8 | 79.9 | 79.5 | 74.4 | stability | schematic copy |
+| stability_cm | at least 45 deg | 73.5 | 72.6 | 74 | 74.1 | stability | schematic copy |
+| startup | at most 20 mV | 1.44 | 1.07 | 1.06 | 2.09 | startup | extracted |
+| model_agreement | at most 50 uV | 12.2 | 26 | 14.6 | 7.43 | model | model, its transistor runs extracted |
+| sequencer_bench | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
+| sequencer_reset | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
+| sequencer_route | at most 0 | 0 |  |  |  | seq_flow | RTL through the flow |
+| sequencer_slack_slow | at least 0 ns | 0.271 |  |  |  | seq_flow | RTL through the flow |
+| sequencer_slack_fast | at least 0 ns | 0.123 |  |  |  | seq_flow | RTL through the flow |
+| taper_saving (stretch) | at most 85 % | 73.7 | 73.7 | 73.7 | 73.7 | taper | extracted |
+| inl (stretch) | at most 0.5 LSB | 0.0191 | 0.0357 | 0.11 | 0.0364 | model | model, its transistor runs extracted |
+
+The project's own rows come from the same run. pad_overrange is the one row not met, and it stands in signoff/pending with its three recorded attempts (see below).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench | source |
+|---|---|---|---|---|---|---|---|
+| pad_overrange | at most 1950 mV | 2673.7 | 2536.9 | 2385.2 | 2746.6 | pad | schematic |
+| bank_ratio | at most 1 % | 0.00569 | 0.0744 | 0.0228 | 0.0508 | bank | schematic |
+| mux_charge | at most 2 mV | 1.22 | 0.738 | 0.875 | 1.61 | mux | extracted |
+| overrange | at most 5 mV | 1.15 | 0.992 | 1.24 | 1.48 | overrange | extracted |
+| phase_p1p_lead | at least 0.5 ns | 1.17 | 1.72 | 1.73 | 0.907 | phases | schematic |
+| phase_enable_order | at least 0 ns | 0.301 | 0.43 | 0.431 | 0.241 | phases | schematic |
+| phase_nonoverlap | at least 0.1 ns | 1 | 1.56 | 1.45 | 0.74 | phases | schematic |
+| bank_mismatch_ch1 | at most 7 % |  | 2.76 (3 sigma) |  |  | mismatch | extracted |
+| bank_mismatch_ch4 | at most 7 % |  | 2.61 (3 sigma) |  |  | mismatch | extracted |
+| ota_gain | at least 60 dB | 67.6 | 65.5 | 61 | 66.2 | ota_op | schematic |
+| ota_headroom | at least 50 mV | 74.5 | 66 | 75.8 | 69.9 | ota_op | schematic |
+| model_settling | at most 125 uV | 1.02 | 12.1 | 46.4 | 0.49 | model | model, its transistor runs extracted |
+
+The sha configuration judges the drawn slice alone. Its settling_slice row reads 0.4, 7.2, 25.9 and 0.1 uV at tt, ss_cold, ss_hot and ff_hot (extracted), with zero DRC errors in KLayout's and Magic's full rules and an LVS match (59 devices and 14 ports).
+
+The corners were also crossed outside CI (`make crossings` at 60deaf7, before the input T-switch was drawn, doc/crossings.rst), with three new crossings: ff at 0 C and 1.98 V, and ss at 85 C at either supply. Every block's short bench passes there except two. The OTA misses ota_headroom and ota_gain at the hot, low-supply crossings, where the reference runs at 10 uA and channel 1's OTA carries 140 uA at 1.62 V (2.2 mV and 54.8 dB at fs_hot_low), and pad_overrange misses everywhere, as at the sign-off corners. The OTA misses are listed in signoff/pending. A frame at ss_cold with reltol = 1e-5 and a 0.2 ns largest step (`make accuracy`, on an earlier bank and OTA) moved every settling figure by 0.12 uV or less.
+
+### Taper
+
+The model gives, for each channel, the smallest mirror ratio that keeps its predicted settling within 125 uV. At ss_hot with 8.5 uA that is 13 for channel 1 and 8 for channels 2 to 4 (`signoff sim signoff/samux4.toml model --corner ss_hot` at 9eb4eb1, slice extracted). The bank's 3-sigma ratio error over the 30 mismatch samples is 2.8% on output 1 and 2.6% on output 4 (rows bank_mismatch_ch1 and bank_mismatch_ch4), so one more unit on each ratio covers it.
+
+| bank | reference | power at tt | tapered against untapered | settling worst, ss_cold | settling worst, ss_hot | mismatch worst sample | run |
+|---|---|---|---|---|---|---|---|
+| k1 = 10, k2 = 6 | 10 uA at every corner | 1.80 mW | 70.7 % | 79.8 uV | not run | 169.1 uV | `make signoff` at 2df9def |
+| k1 = 14, k2 = 9 | from the corner | 2.61 mW | 73.7 % | 12.7 uV | 44.2 uV | 22.4 uV | this run |
+
+The higher ratios needed a wider NMOS cascode and sink in the OTA to keep 50 mV of headroom at ff_hot (row ota_headroom), and a bank with wider mirror units that stays saturated at the OTAs' own bias inputs (row bank_ratio). The design notes on the taper at the low reference, the OTA's headroom and the bank's cascode have the steps.
+
+### Inputs beyond the rails
+
+The clamps are judged with the pin driven 1 V beyond either rail through 500 Ohm, where they carry about half a milliamp. There the core of the pad goes 0.6 to 0.9 V beyond the rail, and the off input switch of the SHA sees the supply plus that excursion across its thin oxide, up to 2.75 V at ff_hot. The row pad_overrange holds this against 1.95 V, the top of the range in which the kit states its 1.8 V devices valid, and it is not met. No clamp can meet it, because the supply alone is 1.98 V at ff_hot. Our three attempts (a two-stage clamp with 10 kOhm, an input T-switch, and the clamp at its leakage limit) are in signoff/pending and in the design note on input switches beyond the rails. The other channels are protected all the same. Each SHA input switch is a T-switch, two transmission gates in series whose midpoint is shunted to vss in hold, so that an over-ranged input cannot reach the held charge. With channel 2's pins 1 V beyond the rails, the other channels' reads and channel 2's next frame stay within 1.48 mV of their inputs at every corner (row overrange).
+
+| absolute maximum | value | basis |
+|---|---|---|
+| input pin, each | from vdd - 1.95 V to 1.95 V | keeps every input switch within 1.95 V, the top of the kit's stated range for its 1.8 V devices, which leaves 0.33 V beyond the rails at 1.62 V and none at 1.98 V |
+| current into or out of an input pin | 1 mA | the clamps carried up to 0.71 mA with the pin 1 V beyond a rail through 500 Ohm (pad bench at ea75b00), and are sized for 50 mA of ESD current (design note on the pad clamp size) |
+| supply | 1.98 V | the specification's range |
+
+Beyond these ratings, with a pin 1 V past a rail through 500 Ohm, the clamps carry up to 0.71 mA and the other channels still read within 1.48 mV of their inputs (row overrange), but the input switches see more than the kit states for its 1.8 V devices.
 
 ## Running it
 
@@ -80,7 +107,7 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, draws and extracts the slice, builds the sequencer's co-simulation, and runs the frame bench at tt, printing its figures |
+| `make` | netlists the schematics, draws and extracts the slice (Magic's output goes to logs under build/layout), builds the sequencer's co-simulation, and runs the frame bench at tt, printing its figures |
 | `make check` | runs the Python tests, then both sign-offs whole (`signoff run signoff/samux4.toml` and `signoff run signoff/sha.toml`) |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `make signoff` and its model runs |
 | `make layout` | draws the slice into build/layout/sha.gds |
@@ -89,18 +116,18 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 | `make layout-png` | redraws doc/sha_layout.png from the GDS |
 | `signoff sim signoff/samux4.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. The whole sign-off above took 15.6 minutes on 8 cores (84 minutes of CPU), of which samux4's spec check took 615 s and its fault run 280 s. `.ci/run` in a clean clone at commit e4ff864, with an empty HOME and a read-only shared folder beside it, took 16.4 minutes on 8 cores (74 minutes of CPU). It passed all 48 tests and ended SIGNOFF PASS for both samux4 and sha, with every planted fault caught. Each run draws and extracts the slice afresh.
+Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. `.ci/run` in a clean clone at commit 9c11332, at a path with capital letters, with an empty HOME and a read-only shared folder beside it, took 27.9 minutes on 8 cores. It passed all 100 tests, ended SIGNOFF OPEN for samux4 (pad_overrange, listed in signoff/pending) and SIGNOFF PASS for sha, and caught every planted fault. samux4's spec check took 1182 s and its fault run 428 s. Each run draws and extracts the slice afresh.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
 | pad | xschem/pad.sch | 1 kOhm res_high_po series resistor, ESD-model clamps diode_pd2nw_05v5 and diode_pw2nd_05v5 of 5 um by 10 um each on the pin side, sized for 50 mA |
-| ota | xschem/ota.sch | fully differential folded cascode, LVT input pair, PMOS cascodes of 120/1.5 um for gain hot at the low supply, CMFB sinks at low gm/Id for noise, local bias from its ibias current |
+| ota | xschem/ota.sch | fully differential folded cascode, LVT input pair, PMOS cascodes of 120/1.5 um for gain hot at the low supply, NMOS cascodes of 40/0.5 um and sinks of 20/2 um for headroom at channel 1's current, sinks at low gm/Id for noise, local bias from its ibias current |
 | cmfb | xschem/cmfb.sch | switched-capacitor CMFB, sense caps precharged to the nominal sink bias in track |
-| sha | xschem/sha.sch | flip-around SHA with bottom-plate sampling, Cs of four 0.75 pF units a side, Co of two 0.98 pF halves with swapped plates, LVT switches |
-| bias_bank | xschem/bias_bank.sch | wide-swing cascoded NMOS mirror, outputs k1 = 10 and three of k2 = 6 |
-| outmux | xschem/outmux.sch | four LVT transmission-gate pairs with load-side dummies (NMOS half size, PMOS 0.42 of the main device) |
+| sha | xschem/sha.sch | flip-around SHA with bottom-plate sampling, Cs of four 0.75 pF units a side, Co of two 0.98 pF halves with swapped plates, LVT switches, each input switch a T (two transmission gates in series, the midpoint shunted to vss in hold) |
+| bias_bank | xschem/bias_bank.sch | wide-swing cascoded NMOS mirror of 24/2 um units with 24/0.5 um cascodes, outputs k1 = 14 and three of k2 = 9 (spice/bank_ratios.inc, which the top and the benches include) |
+| outmux | xschem/outmux.sch | four LVT transmission-gate pairs with load-side dummies (NMOS half size, PMOS 0.46 of the main device) |
 | phase_gen | xschem/phase_gen.sch | non-overlapping p1p, p1, p2 and the slot enables `sel_k AND p2` |
 | samux4 | spice/samux4.spice | the top, with estimated wire loads on the long nets |
 | seq | rtl/seq.sv | slot sequencer (SystemVerilog), co-simulated in the frame bench through d_cosim and Icarus, and taken through the stock OpenROAD flow (flow/seq) |
@@ -111,7 +138,7 @@ Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`)
 | in1p, in1n ... in4p, in4n | analog in | channel inputs, 0.55 to 1.05 V a side |
 | outp, outn | analog out | to the converter's sampling capacitors |
 | vcm | analog in | 0.80 V common-mode reference |
-| iref | analog in | 10 uA bias reference current |
+| iref | analog in | bias reference current into the pin, 10 uA nominal, 8.5 to 11.5 uA over the corners |
 | trk | digital in | high in track, low in hold |
 | sel1 ... sel4 | digital in | mux slot enables, at most one high |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -127,35 +154,35 @@ The SHA slice is drawn by a short Magic Tcl script, layout/sha.tcl, which places
 | Cs | a 6 by 4 array of 19.2 um MIM units, `P N N P` over `N P P N` in a ring of 16 shorted dummies, top plates on metal5 in the row gaps |
 | Co | two 22 um halves side by side with their plates swapped |
 | OTA | input pair ABBA with end dummies, fold sources interdigitated with their reference, sinks ABBAABBA, cascodes and outputs mirrored |
-| switches and CMFB | one row under the array, gates down to six phase lines on metal3 along the bottom edge, the sum buses furthest from them between vss lines |
+| switches and CMFB | one row under the array, each input T-switch as five devices side by side with its midpoint on a short metal2 bus, gates down to six phase lines on metal3 along the bottom edge, the sum buses furthest from them between vss lines |
 
-Both configurations simulate the slice from our own extraction, layout/extract.tcl, which is Magic's capacitance extraction with parallel fingers merged. Each merged device keeps its whole width for the kit's mismatch model (mult and m), and signoff checks that this netlist matches the schematic and carries Magic's capacitance. Without merging, the frame bench at tt did not finish within its 15 minutes on one thread.
+Both configurations simulate the slice from our own extraction. layout/extract.tcl flattens the slice and extracts it with Magic, fingers kept apart, and samux4/merge_fingers.py merges parallel fingers into one device with mult and m, each carrying the mean of its fingers' own junction areas, because ngspice multiplies them by m. tests/test_extraction.py compares this netlist net by net with `signoff extract`'s flat netlist (junction area times m and capacitance to ground within 2% on every net above 1 fF). Without merging, the frame bench at tt did not finish within its 15 minutes on one thread.
 
 ![slice layout](doc/sha_layout.png)
 
 ## Benches
 
-Each bench is a plain ngspice deck in `bench/`, except the three commands at the end of the table. The table gives the CPU time of one run at tt on one thread (user time of `signoff sim -j 1`, which includes ngspice's start), with the slice extracted where the bench instances it. The deck times were taken at b4329ae, before the bank's ratios and the OTA's cascodes changed. The model's time was taken at cf34c82, and seq_tb's and seq_flow's when they were added.
+Each bench is a plain ngspice deck in `bench/`, except the three commands at the end of the table. The table gives the CPU time of one run at tt on one thread (user time of `signoff sim -j 1`, which includes ngspice's start), with the slice extracted where the bench instances it, and names the commit at which it was taken.
 
 | bench | what it does | rows | CPU at tt |
 |---|---|---|---|
-| frame | the whole circuit with the sequencer in d_cosim from a supply ramp: a frame of distinct inputs, two alternating full-scale frames (the second judged), then each channel's slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power | 585 s |
-| slice | the slice in channel 1's slot through a mux branch onto the load that a second slice left at the opposite full scale, against the slot extended by 400 ns (sha configuration) | settling_slice | 14 s |
-| overrange | the whole circuit, channel 2's pins 0.3 V beyond the rails across a hold, then back in range | overrange | 205 s |
-| droop | one SHA held for 400 ns after settling, mux closed onto the load | droop | 14 s |
-| noise | .noise of one SHA in hold with mux and load at channel 1's and channel 4's bias, plus 2kT/Cs | noise | 4 s |
-| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4 | 53 s a sample (ss_cold) |
-| pad | DC sweep of one pad from 0 V to the supply, pin capacitance, and the pin driven 0.3 V beyond either rail slowly and fast | pad_leakage, pad_overrange | 3 s |
-| stability | loop gain of the differential and common-mode loops in hold, with and without the load | stability_dm, stability_cm | 4 s |
-| startup | the whole circuit from a supply ramp with every node at 0 V, common mode at channel 1's read instant in the first hold | startup | 114 s |
-| taper | bank and four SHAs, tapered and with every ratio at k1 | taper_saving | 18 s |
-| mux | on-resistance, and the load's step at the read behind an SHA in hold, full and half scale of both signs | mux_charge | 51 s |
-| phases | the sequencer in d_cosim driving phase_gen's transistors | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 44 s |
-| ota_op | OTA operating point with the outputs at either end of the swing | ota_gain | 2 s |
-| bank | ratio accuracy and compliance of the bank | none | 7 s |
-| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transconductance, largest current, fold pole and input against output swing from the bank's own outputs, the mux's resistance and capacitance, .noise in hold, and channel 4's slot on transistors at its design ratio and two lower ones | model_agreement, model_settling, inl | 156 s |
-| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases, then 40,000 cycles of seeded random converts and resets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle | sequencer_bench, sequencer_reset | 42 s |
-| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 measured from its transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 181 s |
+| frame | the whole circuit with the sequencer in d_cosim from a supply ramp: a frame of distinct inputs, two alternating full-scale frames (the second judged), then each channel's slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power | 545 s (de58c01) |
+| slice | the slice in channel 1's slot through a mux branch onto the load that a second slice left at the opposite full scale, against the slot extended by 400 ns (sha configuration) | settling_slice | 14 s (b4329ae) |
+| overrange | the whole circuit, channel 2's pins 1 V beyond the rails through 500 Ohm across a hold, then back in range | overrange | 205 s (b4329ae, at 0.3 V) |
+| droop | one SHA held for 400 ns after settling, mux closed onto the load | droop | 14 s (b4329ae) |
+| noise | .noise of one SHA in hold with mux and load at channel 1's and channel 4's bias, plus 2kT/Cs | noise | 4 s (b4329ae) |
+| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load, and the bank's ratio error | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4, bank_mismatch_ch1, bank_mismatch_ch4 | 53 s a sample at ss_cold (b4329ae) |
+| pad | DC sweep of one pad from 0 V to the supply, pin capacitance, and the pin driven 1 V beyond either rail slowly and fast into a copy of the SHA's input switches | pad_leakage, pad_overrange | 3 s (b4329ae) |
+| stability | loop gain of the differential and common-mode loops in hold, with and without the load | stability_dm, stability_cm | 4 s (b4329ae) |
+| startup | the whole circuit from a supply ramp with every node at 0 V, common mode at channel 1's read instant in the first hold | startup | 114 s (b4329ae) |
+| taper | bank and four SHAs, tapered and with every ratio at k1, currents taken once the bank's gate line has settled | taper_saving | 32 s (6724578) |
+| mux | on-resistance, and the load's step at the read behind an SHA in hold at full and half scale of both signs, then at both ends of the swing with en1 falling 100 ps before, with and 100 ps after en1b | mux_charge | 200 s (6724578) |
+| phases | the sequencer in d_cosim driving phase_gen's transistors | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 44 s (b4329ae) |
+| ota_op | OTA operating point with the outputs at either end of the swing, biased from the bank at channel 1's and channel 2's ratios | ota_gain, ota_headroom | 2 s (b4329ae) |
+| bank | each output's ratio error and saturation margin with an OTA in hold on every output, compliance and start-up | bank_ratio | 7 s (b4329ae, before the OTA loads) |
+| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transconductance, largest current, fold pole and input against output swing from the bank's own outputs, the mux's resistance and capacitance, .noise in hold, and channel 4's slot on transistors at its design ratio and two lower ones | model_agreement, model_settling, inl | 156 s (cf34c82) |
+| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases, then 40,000 cycles of seeded random converts and resets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | 42 s (af1cdbd) |
+| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 measured from its transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 181 s (ec67486) |
 
 The frame measurement (`samux4/frame.py`) reads the load 2 ns after each enable falls, and fails the run if overrun rises, if busy does not pulse once a frame, or if the load is not within 5 mV of the opposite full scale 1 ns before a judged slot opens. The over-range measurement (`samux4/overrange.py`) uses the same reads. Their tests are in `tests/`, together with tests that keep bench/sha_hold.inc equal to the netlisted sha and the slice bench's mux branch equal to outmux's.
 
@@ -165,10 +192,10 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 5.9 to 11.3 mV over the three corners against 2 mV |
-| bank_channel1_unit | samux4 | channel 1's mirror device in the bank left at one unit instead of k1 | model_settling, 455 to 481 mV predicted for channel 1 against 125 uV |
-| seq_slot_short | samux4 | slot 2 of seq one cycle long | sequencer_bench, 4136 failures (4094 in Icarus, 42 in the co-simulation) |
-| cs_top_plate_open | sha | the Cs top-plate loop stops one column short, leaving two units open | lvs, 8 MIM devices in the layout against 6 |
+| mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 6.24 to 12.40 mV over the four corners against 2 mV |
+| bank_channel1_unit | samux4 | channel 1's mirror device in the bank left at one unit instead of k1 | model_settling, 432 to 500 mV predicted for channel 1 against 125 uV |
+| seq_slot_short | samux4 | slot 2 of seq one cycle long | sequencer_bench, 4136 failures |
+| cs_top_plate_open | sha | the Cs top-plate loop stops one column short, leaving two units open | lvs (8 MIM devices in the layout against 6) |
 
 ## Documents
 
