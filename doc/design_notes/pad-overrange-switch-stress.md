@@ -54,7 +54,7 @@ We kept D1 and D2 at the pin and added core-side clamps D3 (P+ to N-well, to vdd
 | 1 kOhm, D3 and D4 of 50 um2 | 2593 mV | 2630 mV | +627 mV, -576 mV | 0.093 nA |
 | 3 kOhm, D3 and D4 of 200 um2 | 2542 mV | 2572 mV | +575 mV, -505 mV | 0.226 nA |
 | 3 kOhm, D1 and D2 of 200 um2, no core clamp | 2628 mV | 2695 mV | +663 mV, -584 mV | 0.180 nA |
-| 10 kOhm, D3 and D4 of 500 um2 (kept) | 2488 mV | 2509 mV | +519 mV, -436 mV | 0.493 nA |
+| 10 kOhm, D3 and D4 of 500 um2 (kept at first) | 2488 mV | 2509 mV | +519 mV, -436 mV | 0.493 nA |
 
 The variants were run as netlist copies of the pad, and only the kept one is in the schematic (commit f236135). Larger primary diodes alone barely help, because the core still follows the pin. The kept pad has R1 at W = 1.41 um and L = 43 um (about 10 kOhm at tt), D3 drawn 15.8 um by 31.6 um (500 um2, 94.9 um of edge) and D4 drawn 17.6 um by 35.2 um (620 um2, 106 um of edge, entered as 685 um2 with no perimeter).
 
