@@ -2,7 +2,7 @@
 
 ## What failed
 
-bench/seq_tb.sh wrote the absolute path of its compiled co-simulation into the d_cosim model line. ngspice lowercases the strings of a .model line, so in /work/wt/Pad vvp looked for /work/wt/pad/... and printed "Unable to open input file". Here ngspice then ran its 1.81 us without the logic and the script failed on a missing figure after 35 s, but a co-simulation whose vvp cannot start can also wait forever, and the script had no time limit.
+bench/seq_tb.sh wrote the absolute path of its compiled co-simulation into the d_cosim model line. ngspice lowercases the strings of a .model line, so in a checkout whose path has a capital letter vvp looked for the lowercased path and printed "Unable to open input file". Here ngspice then ran its 1.81 us without the logic and the script failed on a missing figure after 35 s, but a co-simulation whose vvp cannot start can also wait forever, and the script had no time limit.
 
 ## Fix
 
@@ -10,4 +10,4 @@ The script now gives d_cosim the name seq_cosim.vvp, relative to the run folder 
 
 ## Result
 
-`signoff sim signoff/samux4.toml seq_tb` from /work/wt/Pad passes with 70,362 cycles and 177 co-simulated cycles, no failure and no unknown output (commit b0d5ca8). With the old absolute path put back in a scratch copy of the script, the run failed after 39 s with "the co-simulation never started". With a stand-in ngspice that never returns, the script failed after 67 s.
+`signoff sim signoff/samux4.toml seq_tb` from a checkout whose path has a capital letter passes with 70,362 cycles and 177 co-simulated cycles, no failure and no unknown output (commit b0d5ca8). With the old absolute path put back in a scratch copy of the script, the run failed after 39 s with "the co-simulation never started". With a stand-in ngspice that never returns, the script failed after 67 s.
