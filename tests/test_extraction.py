@@ -8,6 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from samux4.model_bench import value
+from test_sha_hold import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 OURS = ROOT / "build" / "layout" / "sha_extracted.spice"
 CONFIG = ROOT / "signoff" / "sha.toml"
@@ -17,35 +20,21 @@ FLAT = ROOT / "build" / "extracted" / "sha.spice"
 GROUND = "vss"
 TOLERANCE = 0.02
 SMALLEST_FF = 1.0
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class MatchError(Exception):
     pass
 
 
-def number(text):
-    text = text.lower()
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text)
-
-
 def read_netlist(text):
     """Ports, devices and capacitors of the one subcircuit in a netlist."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.startswith("*"):
-            lines.append(raw.strip())
     ports, devices, capacitors = None, [], []
-    for line in lines:
+    for line in logical_lines(text):
         fields = line.split()
         if fields[0].lower() == ".subckt":
             ports = [p.lower() for p in fields[2:] if "=" not in p]
         elif fields[0][0] in "cC":
-            capacitors.append((fields[1].lower(), fields[2].lower(), number(fields[3])))
+            capacitors.append((fields[1].lower(), fields[2].lower(), value(fields[3])))
         elif fields[0][0] in "xX":
             words = [f for f in fields if "=" not in f]
             params = {k.lower(): float(v) for k, v in (f.split("=", 1) for f in fields if "=" in f)}
