@@ -1,4 +1,4 @@
-* OTA biased from the bank: transconductance, output current, pin capacitance, and input against output swing
+* OTA biased from the bank: transfer curve, pin capacitance, fold pole, and input against output swing
 * The model bench puts the corner's header and the cells in front of this deck.
 
 .param ratio=7 output=1 swing=0 closed=0
@@ -39,19 +39,22 @@ Xota inp inn outp outn cmctl cmref ibias vdd 0 ota
 .control
 set num_threads=1
 
-* open: gm, output current, pin capacitance
+* open: transfer curve, gm, output current, pin capacitance and the fold pole
 foreach k $model_ratios
   alterparam ratio = $k
   alterparam output = $model_output
   alterparam closed = 0
   reset
-  dc Vid -0.4 0.4 0.005
+  dc Vid -0.6 0.6 0.005
   let idiff = (i(Vforce_n) - i(Vforce_p)) / 2
   let gm_curve = deriv(idiff)
   let middle = floor(length(idiff) / 2)
   let gm = gm_curve[middle]
   let imax = vecmax(abs(idiff))
   echo ota ratio $k gm $&gm imax $&imax
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ota_curve_$model_output_$k idiff
 
   * Differential pin capacitance a side at 10 MHz, from the source currents
   alter Vid ac = 0
@@ -67,13 +70,12 @@ foreach k $model_ratios
   let c_in = imag(i(Vsense_p)) / (2*pi*10e6*0.5)
   echo ota ratio $k c_in $&c_in
 
-  * The fold node's pole, from the transconductance's phase at 10 MHz against 1 MHz
-  ac lin 3 1Meg 10Meg
+  * The transconductance over frequency, for the fold pole's fit
+  ac dec 20 100k 2G
   let g_ac = (i(Vforce_p) - i(Vforce_n)) / 2
-  let last = length(g_ac) - 1
-  let lag = ph(g_ac[0]) - ph(g_ac[last])
-  let f_pole = 10e6 / tan(lag)
-  echo ota ratio $k f_pole $&f_pole
+  let g_real = real(g_ac)
+  let g_imag = imag(g_ac)
+  wrdata ota_gm_$model_output_$k g_real g_imag
   alter Vforce_p ac = 0.5
   alter Vforce_n ac = -0.5
   alter Vid ac = 0
@@ -84,7 +86,7 @@ foreach k $model_ratios_swing
   alterparam ratio = $k
   alterparam output = $model_output
   alterparam closed = 1
-  foreach s -1 -0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8 1
+  foreach s -1 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1
     alterparam swing = $s
     reset
     op

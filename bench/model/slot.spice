@@ -3,13 +3,14 @@
 
 .param k_slot=7 extend=0
 .param hold=50n slot=90n edge=0.2n
-.param open3={hold + 200n} open4={hold + 300n}
+.param open2={hold + 100n} open3={hold + 200n} open4={hold + 300n}
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 0.8
 Rcm vcm_src vcm 50
 Ccm vcm 0 2p
 
 * bank at k_slot: channel 4, and channel 3 that loads the converter before it
+* through the slots of channels 2 and 3
 Iref vdd iref {iref}
 xbank iref ibias_unused1 ibias_unused2 ibias_load ibias_dut vdd 0 bias_bank k2={k_slot}
 Rdummy1 ibias_unused1 vdd 1k
@@ -26,17 +27,18 @@ R4n src4n in4n 1.5k
 R3p src3p in3p 1.5k
 R3n src3n in3n 1.5k
 
-* One hold, with slots three and four, through phase_gen
+* One hold, with slots two to four, through phase_gen
 Vtrk trk_src 0 PWL(0 {vdd} {hold} {vdd} {hold + edge} 0)
+Vsel2 sel2_src 0 PWL(0 0 {open2} 0 {open2 + edge} {vdd} {open2 + slot} {vdd} {open2 + slot + edge} 0)
 Vsel3 sel3_src 0 PWL(0 0 {open3} 0 {open3 + edge} {vdd} {open3 + slot} {vdd} {open3 + slot + edge} 0)
 Vsel4 sel4_src 0 PWL(0 0 {open4} 0 {open4 + edge} {vdd} {open4 + slot + extend} {vdd}
 + {open4 + slot + extend + edge} 0)
 Rtrk trk_src trk 200
+Rsel2 sel2_src sel2 200
 Rsel3 sel3_src sel3 200
 Rsel4 sel4_src sel4 200
 Vsel0 sel0 0 0
 Rsel1 sel0 sel1 200
-Rsel2 sel0 sel2 200
 xphase trk sel1 sel2 sel3 sel4 p1p p1pb p1 p1b p2 p2b
 + en1 en1b en2 en2b en3 en3b en4 en4b vdd 0 phase_gen
 
@@ -52,12 +54,12 @@ Cp1 p1 0 0.15p
 Cp1b p1b 0 0.15p
 Cp2 p2 0 0.15p
 Cp2b p2b 0 0.15p
-Cwire_hold4p hold4p 0 15f
-Cwire_hold4n hold4n 0 15f
-Cwire_hold3p hold3p 0 15f
-Cwire_hold3n hold3n 0 15f
-Cwire_outp outp 0 50f
-Cwire_outn outn 0 50f
+Cwire_hold4p hold4p 0 {wire_hold}
+Cwire_hold4n hold4n 0 {wire_hold}
+Cwire_hold3p hold3p 0 {wire_hold}
+Cwire_hold3n hold3n 0 {wire_hold}
+Cwire_outp outp 0 {wire_out}
+Cwire_outn outn 0 {wire_out}
 
 * converter load
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
@@ -67,7 +69,7 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 .control
 set num_threads=1
-save outp outn hold4p hold4n en4 en4b vdd
+save outp outn hold4p hold4n en2 en3 en4 vdd
 
 * Each ratio is run with the normal slot and the slot extended by 400 ns, and
 * the read is the load 2 ns after en4 falls.
@@ -89,9 +91,12 @@ foreach ratio $model_ratios
       quit 1
     end
     let difference = v(outp) - v(outn)
+    * meas keeps seven digits, so the reads are taken against full scale to
+    * keep a tenth of a microvolt from being the figure's resolution
+    let deviation = difference - 0.5
     let t_read = fall + 2n
     let read = -1e30
-    meas tran read find difference at=$&t_read
+    meas tran read find deviation at=$&t_read
     if read < -1e29
       echo the read failed at ratio $ratio
       quit 1
@@ -102,8 +107,8 @@ foreach ratio $model_ratios
       let earlier = -1e30
       let t_before = fall - 1n
       let t_earlier = fall - 101n
-      meas tran before find difference at=$&t_before
-      meas tran earlier find difference at=$&t_earlier
+      meas tran before find deviation at=$&t_before
+      meas tran earlier find deviation at=$&t_earlier
       if before < -1e29 | earlier < -1e29
         echo the reads of the extended slot failed at ratio $ratio
         quit 1
@@ -121,6 +126,23 @@ foreach ratio $model_ratios
         echo the slot did not open from the opposite full scale at ratio $ratio
         quit 1
       end
+      foreach channel 2 3
+        let open_other = -1
+        let close_other = -1
+        meas tran open_other when v(en$channel)=$&half_supply rise=1
+        meas tran close_other when v(en$channel)=$&half_supply fall=1
+        if open_other < 0 | close_other < 0
+          echo en$channel has no edge at ratio $ratio
+          quit 1
+        end
+        echo slot channel $channel ratio $ratio open $&open_other close $&close_other
+      end
+      echo slot channel 4 ratio $ratio open $&rise close $&fall
+      let load_v = difference
+      let output_v = v(hold4p) - v(hold4n)
+      set wr_singlescale
+      set wr_vecnames
+      wrdata slot_$ratio load_v output_v
     end
     let index = index + 1
   end
