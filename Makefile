@@ -1,6 +1,10 @@
 # samux4 build, main run and checks
 
 CELLS := pad ota cmfb sha bias_bank outmux phase_gen
+
+# The kit's xschemrc picks its libraries by this name, and without it xschem
+# writes IS MISSING in place of every kit device.
+export PDK := sky130A
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -17,8 +21,9 @@ python: build/python.stamp
 
 build/python.stamp: requirements.txt
 	@mkdir -p build
-	python3 -m pip install -q -r requirements.txt
-	touch $@
+	@echo "python packages"
+	@python3 -m pip install -q --root-user-action=ignore -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -45,8 +50,11 @@ signoff: build
 # taken from its template and put back on the .subckt line.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem/$* $(HOME)/.xschem
-	$(XSCHEM) -o build/xschem/$* $<
-	params=$$(sed -n 's/^template="name=[^ "]*\(.*\)"$$/\1/p' xschem/$*.sym); \
+	@echo "netlist $*"
+	@rm -f $@
+	@$(XSCHEM) -o build/xschem/$* $<
+	@! grep -n 'IS MISSING' build/xschem/$*/$*.spice >&2 || { echo "xschem left devices out of $*, see above" >&2; exit 1; }
+	@params=$$(sed -n 's/^template="name=[^ "]*\(.*\)"$$/\1/p' xschem/$*.sym); \
 	awk -v params="$$params" '/^\.subckt/ {on = 1; $$0 = $$0 params} on {print} /^\.ends/ {exit}' \
 	  build/xschem/$*/$*.spice > $@
 	@grep -q '^\.ends' $@ || { echo "no subcircuit $* in the netlist" >&2; rm -f $@; exit 1; }
@@ -64,7 +72,8 @@ build: sequencer
 
 $(SEQUENCER_VVP): rtl/seq.sv bench/frame_driver.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s frame_driver -o $@ bench/frame_driver.sv rtl/seq.sv
+	@echo "sequencer co-simulation"
+	@iverilog -g2012 -s frame_driver -o $@ bench/frame_driver.sv rtl/seq.sv
 
 # slice layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -76,8 +85,9 @@ layout: build/layout/sha.gds
 # there afterwards. Its console output goes to a log beside it.
 build/layout/sha.gds: layout/sha.tcl layout/ota.tcl
 	@mkdir -p $(@D)
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl < /dev/null > build/layout/sha.log 2>&1
+	@echo "layout sha, log in build/layout/sha.log"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl < /dev/null > build/layout/sha.log 2>&1
 	@test -s $@ || { tail -20 build/layout/sha.log >&2; echo "magic wrote no $@, see build/layout/sha.log" >&2; exit 1; }
 
 # Own extraction of the slice, which both configurations simulate: Magic's flat
@@ -85,10 +95,11 @@ build/layout/sha.gds: layout/sha.tcl layout/ota.tcl
 extract: build/layout/sha_extracted.spice
 
 build/layout/sha_extracted.spice: build/layout/sha.gds layout/extract.tcl samux4/merge_fingers.py
-	rm -f build/layout/sha_flat.spice $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@echo "extraction sha, log in build/layout/extract.log"
+	@rm -f build/layout/sha_flat.spice $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	@test -s build/layout/sha_flat.spice || { tail -20 build/layout/extract.log >&2; echo "magic wrote no netlist, see build/layout/extract.log" >&2; exit 1; }
-	python3 -m samux4.merge_fingers build/layout/sha_flat.spice $@
+	@python3 -m samux4.merge_fingers build/layout/sha_flat.spice $@
 
 layout-png: build/layout/sha.gds
 	$${PYTHON_EXE:-python3} layout/plot_layout.py $< doc/sha_layout.png

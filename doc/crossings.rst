@@ -225,9 +225,12 @@ Simulation accuracy
 The settling figures are microvolts, read from transients run with
 reltol = 1e-4 and a 1 ns largest step. ``make accuracy`` runs the frame
 bench once at ss_cold with reltol = 1e-5 and a 0.2 ns largest step (set in
-``sweeps/accuracy.toml``, on the circuit of commit ``622a7ab``, which
-differs from ``b4329ae`` only in scripts, notes and the frame check). We
-compare it with ss_cold in the whole sign-off at ``b4329ae``.
+``sweeps/accuracy.toml``). We ran it on the signed-off circuit at commit
+``3630a8f`` (k1 = 14, k2 = 9, the reference current from the corner, the
+flat extraction and the input T-switches), and compared it with a frame run
+at ss_cold with the sign-off's options on the same commit
+(``signoff sim signoff/samux4.toml frame --corner ss_cold``). The tighter
+run took about 14 minutes of a core.
 
 .. list-table::
    :header-rows: 1
@@ -237,21 +240,31 @@ compare it with ss_cold in the whole sign-off at ``b4329ae``.
      - tighter options
      - moved by
    * - settling, channel 1
-     - 7.12 uV
-     - 7.21 uV
-     - 0.09 uV
+     - 10.360 uV
+     - 10.437 uV
+     - 0.077 uV
    * - settling, channel 2
-     - 29.06 uV
-     - 29.18 uV
-     - 0.12 uV
+     - 12.693 uV
+     - 12.678 uV
+     - 0.015 uV
    * - settling, channel 3
-     - 26.98 uV
-     - 26.99 uV
-     - 0.01 uV
+     - 12.626 uV
+     - 12.516 uV
+     - 0.110 uV
    * - settling, channel 4
-     - 28.89 uV
-     - 28.94 uV
-     - 0.06 uV
+     - 12.690 uV
+     - 12.619 uV
+     - 0.071 uV
+   * - static error
+     - 0.8858 mV
+     - 0.8842 mV
+     - 0.0016 mV
+   * - channel 1 after channel 4 at either sign
+     - 8.463 uV
+     - 8.575 uV
+     - 0.112 uV
 
 Every figure moved by far less than 10 uV, so the sign-off keeps its
-options.
+options. An earlier run of the same sweep, on the circuit of commit
+``622a7ab``, before the corners carried the reference current, moved the
+settling figures by 0.12 uV or less.
