@@ -60,8 +60,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.ends' $@ || { echo "no subcircuit $* in the netlist" >&2; rm -f $@; exit 1; }
 
 # Datasheet and its plots, from the last `make signoff` and its model runs
-datasheet: python
-	python3 -m samux4.datasheet
+datasheet: python layout-png
+	python3 -m samux4.datasheet $(if $(RUNS),--runs $(RUNS))
 
 # sequencer build
 SEQUENCER_VVP := build/seq/frame_driver.vvp
@@ -102,7 +102,8 @@ build/layout/sha_extracted.spice: build/layout/sha.gds layout/extract.tcl samux4
 	@python3 -m samux4.merge_fingers build/layout/sha_flat.spice $@
 
 layout-png: build/layout/sha.gds
-	$${PYTHON_EXE:-python3} layout/plot_layout.py $< doc/sha_layout.png
+	$${PYTHON_EXE:-python3} layout/plot_layout.py $< doc/sha_layout.png \
+	  "drawn layout at commit $$(git describe --always --dirty) (layout/sha.tcl in Magic)"
 
 clean:
 	rm -rf build

@@ -16,7 +16,10 @@ module seq_cosim (
     output logic sel1,
     output logic sel2,
     output logic sel3,
-    output logic sel4
+    output logic sel4,
+    // for the deck's timing table
+    output logic convert,
+    output logic busy
 );
 
     // stimulus, in rising clk edges counted from 1
@@ -34,9 +37,8 @@ module seq_cosim (
 
     int         edge_number = 0;
     logic       rst_n       = 1'b0;
-    logic       convert     = 1'b0;
     logic [3:0] sel;
-    logic       busy, overrun;
+    logic       overrun;
     logic       trk_expected, busy_expected, overrun_expected;
     logic [3:0] sel_expected;
     int         checked     = 0;
@@ -48,6 +50,8 @@ module seq_cosim (
             || (number >= SECOND_FRAME  && number < SECOND_FRAME  + PULSE_CYCLES)
             || (number >= THIRD_FRAME   && number < THIRD_FRAME   + PULSE_CYCLES);
     endfunction
+
+    initial convert = 1'b0;
 
     // The run script waits for this file to know that vvp has started.
     initial begin

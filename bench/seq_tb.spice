@@ -18,13 +18,16 @@ aphases [p1p p1 p2 en1 en2 en3 en4]
 
 asequencer [clk_digital p1p_digital p1_digital p2_digital
 + en1_digital en2_digital en3_digital en4_digital]
-+ [trk_digital sel1_digital sel2_digital sel3_digital sel4_digital] sequencer_logic
++ [trk_digital sel1_digital sel2_digital sel3_digital sel4_digital convert_digital busy_digital]
++ sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$COSIM_VVP"] delay=150p
 
 abridge_out [trk_digital sel1_digital sel2_digital sel3_digital sel4_digital]
 + [trk_source sel1_source sel2_source sel3_source sel4_source] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p
+
+abridge_status [convert_digital busy_digital] [convert busy] bridge_out
 
 * output resistance of a small logic driver, as in the phases bench
 Rtrk trk_source trk 200
@@ -54,11 +57,16 @@ Cen4b en4b 0 0.1p
 
 .control
 set num_threads=1
-save p2
+save clk convert busy trk sel1 sel2 sel3 sel4 p1p p1 p2 en1 en2 en3 en4
 
 * Keep the print step at 0.1 ns, because smaller steps abort the
 * co-simulated run with a timestep too small. The reference reports at
 * edge 180, at 1.795 us.
 tran 0.1n 1.81u
+
+* timing table for the datasheet, in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata timing.dat clk convert busy trk sel1 sel2 sel3 sel4 p1p p1 p2 en1 en2 en3 en4
 .endc
 .end
