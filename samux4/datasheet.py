@@ -975,7 +975,7 @@ def document(inputs):
     for row in inputs["rows"]["samux4"]:
         if row.get("out_of_reach"):
             lines += [f"The row {row['name']} is out of reach. The attempts recorded with it are:", "",
-                      *[f"- {escape(attempt)}" for attempt in row["out_of_reach"]], ""]
+                      *[f"- {attempt_title(record)} ({record})" for record in row["out_of_reach"]], ""]
     lines += [
         "The drawn slice has its own configuration (sha), which judges the slice alone on its extracted layout.",
         "",
@@ -1029,8 +1029,11 @@ def document(inputs):
         *agreement_lines(models),
         "",
         "The settling budget splits the read's error into its parts, signed, in uV. Slewing and linear settling "
-        "share the settling part, and the read is the sum of the parts against 250 uV. The slewing time is how "
-        "long the OTA's current stays at its limit.",
+        "share the settling part, and the read is the sum of the parts against 250 uV. Linear settling is the "
+        "flip of the SHA output with the load already beside it, and kickback is the charge that the load shares "
+        "with the output when the enable closes, both as a linear OTA would settle them. Slewing is what the "
+        "OTA's current limit adds, and the slewing time is how long its linear current would exceed its largest "
+        "current. Droop is the held output's move over the reference's 400 ns, which shifts the reference.",
         "",
         *budget_lines(models),
         "",
@@ -1097,6 +1100,12 @@ def document(inputs):
         "",
     ]
     return "\n".join(lines)
+
+
+def attempt_title(record):
+    """The title line of an attempt's record, which out_of_reach names by its path"""
+    title = read_text(ROOT / record).splitlines()[0]
+    return escape(title.lstrip("# ").strip())
 
 
 def taper_sentence(design, smallest):
