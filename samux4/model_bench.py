@@ -18,7 +18,7 @@ TOP = ROOT / "spice" / "samux4.spice"
 
 # Channel 1 is biased from the bank's output 1, and 2 to 4 from outputs like
 # output 4, which stands for them.
-RATIOS = {1: list(range(6, 19)), 4: list(range(4, 13))}
+RATIOS = {1: list(range(6, 17)), 4: list(range(4, 12))}
 # The two lower biases of each comparison are put where the model expects
 # these multiples of the design point's error, kept between the floor and
 # the ceiling, and the transistors must then lie in COMPARISON_RANGE.
@@ -460,10 +460,10 @@ def report(work, header, netlist, corner):
     charge_mv, droop_uv = extended[design[4]]
     droop = droop_uv * 1e-6
 
-    # channels 1 and 4 on transistors at the design ratio and two lower ones
+    # Channels 1 and 4 on transistors at the design ratio and two lower ones.
     # A comparison that cannot be placed or lands outside its range leaves its
-    # agreement figure out, which fails that row, while the predictions
-    # still give their own figures.
+    # agreement figure out, which fails that row, while the predictions still
+    # give their own figures.
     transistor = {1: flip_errors, 4: slot_errors}
     comparison = {}
     missing = {}

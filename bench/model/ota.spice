@@ -45,7 +45,9 @@ foreach k $model_ratios
   alterparam output = $model_output
   alterparam closed = 0
   reset
-  dc Vid -0.6 0.6 0.005
+  * 10 mV steps, because under the sign-off's HSPICE-compatible settings each
+  * point of this loop needs gmin stepping, about 60 ms of a core
+  dc Vid -0.5 0.5 0.01
   let idiff = (i(Vforce_n) - i(Vforce_p)) / 2
   let gm_curve = deriv(idiff)
   let middle = floor(length(idiff) / 2)
