@@ -889,8 +889,8 @@ def document(inputs):
         f"a ratio of k2 = {design[2]:g} of the reference current iref, because channel 1 must flip around and drive "
         "the load within its slot while the others have flipped already.",
         "",
-        f"Unless a table names another run, every figure here comes from the whole sign-off run at commit {run} "
-        "(`make signoff`, both configurations) and from the model bench of that run. The file is written by "
+        f"Unless a table names another run, every figure here comes from the whole sign-off of both "
+        f"configurations at commit {run} and from the model bench of that run. The file is written by "
         "`make datasheet` (samux4/datasheet.py), so the generator is edited rather than this file.",
         "",
         "## Ports",
