@@ -1119,9 +1119,10 @@ def taper_sentence(design, smallest):
                          f"the smallest ratio of {who}")
     covered = all(smallest[c] is not None and design[c] - smallest[c] >= 1 for c in (1, 4))
     ending = ("so at least one unit is left for the bank's own ratio mismatch" if covered
-              else "so the bank's own ratio mismatch is not covered by a spare unit on every output")
+              else "so an output without a spare unit keeps its room for the bank's own ratio mismatch inside "
+                   "the model row's 125 uV, half of the specification's limit")
     return (f"At {TAPER_CORNER}, {words[0]}, and {words[1]}, {ending} (rows bank_mismatch_ch1 and "
-            "bank_mismatch_ch4).")
+            "bank_mismatch_ch4, and the design note on the smallest ratios after the model met the transistors).")
 
 
 def gather(runs):
