@@ -17,9 +17,12 @@ commit, after the bank took the model's ratios, the OTA its longer PMOS
 cascodes and the mux its wider PMOS dummies.
 
 The signed-off design was then reviewed as a whole, with held-out decks that
-drive the top from its own ports (R21 to R31). What covers R21 to R26, R28
-and R30 was run in the whole sign-off that the README names. R27, R29 and
-R31 are open and name the later work that covers them.
+drive the top from its own ports (R21 to R31). What covers R21 to R26 and
+R30 was run in the whole sign-off at ``9c11332``. R27, R28 and R31 are
+covered by the model's channel 1 and budget split, its tests and the
+datasheet, and their figures come from the datasheet, which is generated
+from the release run at ``f0edd72`` (``signoff run --release``, both
+configurations). R29 is open and names the later work that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -316,11 +319,22 @@ R31 are open and name the later work that covers them.
      - The model never meets channel 1 on transistors, types its read
        windows in and gives no budget split.
      - serious
-     - Not done yet. It is the next work on the model (channel 1 on
-       transistors, windows from phase_gen's edges, the budget split and
-       the mux charge in the INL).
-     - Open. model_agreement (channel 4) and model_settling are met at
-       every corner.
+     - The model bench runs channel 1's flip from track (bench/model/flip.spice)
+       at k1 and two lower ratios, and takes every window from phase_gen's
+       edges in its own slot runs. The OTA's whole transfer curve and a
+       pole fitted over a sweep replace the hard current limit and the
+       two-point phase reading, and channel 1 starts with the charge that
+       its bottom plate brings in. The model prints slewing, linear
+       settling, kickback and droop for each channel, and the INL of the
+       OTA's gain error and of the mux charge at five levels with their
+       sum.
+     - Project row model_agreement_ch1: 1.4 to 13.3 uV over the four
+       corners, against 50 uV. model_agreement (channel 4): 5.0 to
+       20.1 uV. The stretch row inl is the sum, 0.29 to 0.48 LSB. The
+       datasheet tables the windows, the comparison and the budget split.
+       Design notes model-transfer-curve, model-pole-fit, model-flip-start,
+       model-ratio-search, model-ota-sweep-time and
+       taper-model-smallest-ratio.
    * - R28
      - Tests let a factor of 2 or a swapped sign pass.
      - moderate
@@ -328,10 +342,18 @@ R31 are open and name the later work that covers them.
        slice-branch test compares mult and m (a missing one counts as 1),
        the frame's opening check is tested at -0.5 V with a 4 mV miss
        (passes) and a 6 mV miss (fails), and samux4/frame.py fails a run
-       whose reference slot did not last 400 ns longer.
+       whose reference slot did not last 400 ns longer. The model's tests
+       are closed-form answers, with capacitances compared in picofarads
+       or femtofarads, and slice_capacitances runs on a netlist in
+       tests/cases.
      - ``tests/test_overrange.py``, ``tests/test_slice_branch.py``,
-       ``tests/test_frame.py``. The model's own tests are part of the next
-       work on the model.
+       ``tests/test_frame.py``, ``tests/test_model.py`` and
+       ``tests/test_model_bench.py``. Each of the review's nine slips of
+       the model (the factor 2 in settling_error, the droop's sign,
+       channel 1's start, the pole doubled or halved, the loop's
+       transconductance doubled, a halved window, the load halved in the
+       dynamics, Cs in parallel, and a smallest ratio that skips a failing
+       larger one) was applied to a copy and failed at least one of them.
    * - R29
      - The slice's input pair, fold sources and guard rings fall short of a
        drawn analog core, and 60% of it is empty.
@@ -348,6 +370,16 @@ R31 are open and name the later work that covers them.
      - A new user meets an empty netlist, pages of Magic output and a
        datasheet without conditions.
      - minor
-     - Magic's output now goes to logs under build/layout. The rest is part
-       of the next work on the model and the datasheet.
-     - Open, apart from the Magic logs.
+     - The Makefile sets PDK itself and fails a netlist in which xschem
+       wrote IS MISSING. Magic's output goes to logs under build/layout,
+       and the build prints one line a step. The claim on channel 1's
+       history became a project row. The accuracy sweep was rerun on the
+       signed-off circuit. The datasheet gives every row with its
+       conditions and its range over the corners, the absolute maximum
+       ratings, the pin capacitance and leakage, the mux resistance, power
+       at every corner, a timing diagram, the load through a frame and
+       the settling of each channel against the model.
+     - Project row ch1_history: 0.08 to 27.9 uV against 50 uV. ``make
+       accuracy`` at ``3630a8f`` moved every settling figure by 0.11 uV
+       or less (doc/crossings.rst). doc/datasheet.md, generated from the
+       release run.

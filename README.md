@@ -12,11 +12,11 @@ The SHAs are biased by tapering. Channel 1 has to flip around and drive the conv
               iref ─> bias_bank (k1, k2, k2, k2)   phase_gen <── trk, sel1..4 <── seq <── clk, convert, rst_n
 ```
 
-One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its flat extracted netlist. The other blocks are schematics. The generated datasheet, doc/datasheet.md, has the ports, the operating range, every result with its source, the model and its plots.
+One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its flat extracted netlist. The other blocks are schematics. The generated datasheet, doc/datasheet.md, has the ports, the operating range and absolute maximum ratings, every result with its conditions, range over the corners and source, the timing of a frame, the model with its budget split, and the plots.
 
 ## Results
 
-Every figure below comes from one whole sign-off: `.ci/run` in a clean clone at commit 9c11332, whose `make check` runs both configurations whole and leaves the figures in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. samux4 ended SIGNOFF OPEN, with pad_overrange the one row not met and listed in signoff/pending, and sha ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist.
+Every figure below comes from one whole sign-off: `signoff run --release` on both configurations at commit f0edd72, which leaves the figures in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. samux4 ended SIGNOFF OPEN, with pad_overrange the one row not met, listed in signoff/pending and marked out of reach with its three recorded attempts, and the release bars passed. sha ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist, and its transistor runs (channel 1's and channel 4's slots) use the extracted slice.
 
 Each corner carries its reference current, which every deck and command takes from the corner (the parameter iref), because an untrimmed reference built on a poly resistor follows the resistor corner.
 
@@ -33,11 +33,11 @@ The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V at every 
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 5 mV | 1.14 |  |  |  | frame | extracted |
 | function | at most 5 mV | 1.14 | 0.886 | 0.937 | 1.07 | frame | extracted |
-| settling_ch1 | at most 250 uV | 0.447 | 10.4 | 34.9 | 0.357 | frame | extracted |
-| settling_ch2 | at most 250 uV | 1.23 | 12.7 | 44.2 | 0.496 | frame | extracted |
-| settling_ch3 | at most 250 uV | 1.57 | 12.6 | 44 | 0.308 | frame | extracted |
-| settling_ch4 | at most 250 uV | 1.25 | 12.7 | 44.2 | 1.68 | frame | extracted |
-| droop | at most 125 uV |  |  |  | 3.03e-05 | droop | extracted |
+| settling_ch1 | at most 250 uV | 0.862 | 10.4 | 35 | 0.438 | frame | extracted |
+| settling_ch2 | at most 250 uV | 1.95 | 12.7 | 44.3 | 0.509 | frame | extracted |
+| settling_ch3 | at most 250 uV | 0.825 | 12.6 | 44 | 0.0553 | frame | extracted |
+| settling_ch4 | at most 250 uV | 1.27 | 12.7 | 44.2 | 0.354 | frame | extracted |
+| droop | at most 125 uV |  |  |  | 3.1e-05 | droop | extracted |
 | noise | at most 150 uV rms | 126.6 | 120.9 | 120.9 | 132.5 | noise | schematic copy |
 | mismatch_ch1 | at most 250 uV |  | 22.4 (worst of 30) |  |  | mismatch | extracted |
 | mismatch_ch4 | at most 250 uV |  | 18.3 (worst of 30) |  |  | mismatch | extracted |
@@ -48,16 +48,16 @@ The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V at every 
 | stability_dm | at least 60 deg | 77.8 | 79.9 | 79.5 | 74.4 | stability | schematic copy |
 | stability_cm | at least 45 deg | 73.5 | 72.6 | 74 | 74.1 | stability | schematic copy |
 | startup | at most 20 mV | 1.44 | 1.07 | 1.06 | 2.09 | startup | extracted |
-| model_agreement | at most 50 uV | 12.2 | 26 | 14.6 | 7.43 | model | model, its transistor runs extracted |
+| model_agreement | at most 50 uV | 15.7 | 4.98 | 14.4 | 20.1 | model | model, its transistor runs extracted |
 | sequencer_bench | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_reset | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_route | at most 0 | 0 |  |  |  | seq_flow | RTL through the flow |
 | sequencer_slack_slow | at least 0 ns | 0.271 |  |  |  | seq_flow | RTL through the flow |
 | sequencer_slack_fast | at least 0 ns | 0.123 |  |  |  | seq_flow | RTL through the flow |
 | taper_saving (stretch) | at most 85 % | 73.7 | 73.7 | 73.7 | 73.7 | taper | extracted |
-| inl (stretch) | at most 0.5 LSB | 0.0191 | 0.0357 | 0.11 | 0.0364 | model | model, its transistor runs extracted |
+| inl (stretch) | at most 0.5 LSB | 0.354 | 0.353 | 0.478 | 0.287 | model | model, its transistor runs extracted |
 
-The project's own rows come from the same run. pad_overrange is the one row not met, and it stands in signoff/pending with its three recorded attempts (see below).
+The project's own rows come from the same run. pad_overrange is the one row not met. It stands in signoff/pending and carries its three recorded attempts as out_of_reach (see below), which lets a release stand. model_agreement_ch1 holds the model against channel 1's flip on transistors, and ch1_history holds channel 1's read against the value that channel 4 left on the load in the frame before.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench | source |
 |---|---|---|---|---|---|---|---|
@@ -72,20 +72,26 @@ The project's own rows come from the same run. pad_overrange is the one row not 
 | bank_mismatch_ch4 | at most 7 % |  | 2.61 (3 sigma) |  |  | mismatch | extracted |
 | ota_gain | at least 60 dB | 67.6 | 65.5 | 61 | 66.2 | ota_op | schematic |
 | ota_headroom | at least 50 mV | 74.5 | 66 | 75.8 | 69.9 | ota_op | schematic |
-| model_settling | at most 125 uV | 1.02 | 12.1 | 46.4 | 0.49 | model | model, its transistor runs extracted |
+| model_agreement_ch1 | at most 50 uV | 9.91 | 1.39 | 4.8 | 13.3 | model | model, its transistor runs extracted |
+| model_settling | at most 125 uV | 0.94 | 15 | 56.9 | 0.16 | model | model, its transistor runs extracted |
+| ch1_history | at most 50 uV | 0.382 | 8.31 | 27.9 | 0.08 | frame | extracted |
 
 The sha configuration judges the drawn slice alone. Its settling_slice row reads 0.4, 7.2, 25.9 and 0.1 uV at tt, ss_cold, ss_hot and ff_hot (extracted), with zero DRC errors in KLayout's and Magic's full rules and an LVS match (59 devices and 14 ports).
 
-The corners were also crossed outside CI (`make crossings` at 60deaf7, before the input T-switch was drawn, doc/crossings.rst), with three new crossings: ff at 0 C and 1.98 V, and ss at 85 C at either supply. Every block's short bench passes there except two. The OTA misses ota_headroom and ota_gain at the hot, low-supply crossings, where the reference runs at 10 uA and channel 1's OTA carries 140 uA at 1.62 V (2.2 mV and 54.8 dB at fs_hot_low), and pad_overrange misses everywhere, as at the sign-off corners. The OTA misses are listed in signoff/pending. A frame at ss_cold with reltol = 1e-5 and a 0.2 ns largest step (`make accuracy`, on an earlier bank and OTA) moved every settling figure by 0.12 uV or less.
+The corners were also crossed outside CI (`make crossings` at 60deaf7, before the input T-switch was drawn, doc/crossings.rst), with three new crossings: ff at 0 C and 1.98 V, and ss at 85 C at either supply. Every block's short bench passes there except two. The OTA misses ota_headroom and ota_gain at the hot, low-supply crossings, where the reference runs at 10 uA and channel 1's OTA carries 140 uA at 1.62 V (2.2 mV and 54.8 dB at fs_hot_low), and pad_overrange misses everywhere, as at the sign-off corners. The OTA misses are listed in signoff/pending. A frame at ss_cold with reltol = 1e-5 and a 0.2 ns largest step (`make accuracy` on the signed-off circuit at 3630a8f) moved every settling figure by 0.11 uV or less.
+
+### Model
+
+The error model (samux4/model.py) settles each slot from the OTA's measured transfer curve and fold pole, the feedback factor and capacitances of the extracted slice, and each side's mux resistance at its end of the swing, over a window taken from phase_gen's own edges. Channel 1 starts its flip with the charge that its bottom plate and Cs bring in when p2 closes. The model bench checks it against channel 4's slot and channel 1's flip on transistors at the design ratios and at two lower ones where the transistors read 25 to 250 uV. It agrees within 20.1 uV on channel 4 and 13.3 uV on channel 1 over the four corners (rows model_agreement and model_agreement_ch1), closest at the slow corners and about 20% pessimistic at tt and ff_hot. It splits each read into slewing, linear settling, kickback and droop against the settling budget, and its INL adds the mux charge at five levels to the OTA's gain error, up to 0.48 LSB at ss_hot (stretch row inl), most of it from the mux charge. The datasheet tables all of these for each channel and corner.
 
 ### Taper
 
-The model gives, for each channel, the smallest mirror ratio that keeps its predicted settling within 125 uV. At ss_hot with 8.5 uA that is 13 for channel 1 and 8 for channels 2 to 4 (`signoff sim signoff/samux4.toml model --corner ss_hot` at 9eb4eb1, slice extracted). The bank's 3-sigma ratio error over the 30 mismatch samples is 2.8% on output 1 and 2.6% on output 4 (rows bank_mismatch_ch1 and bank_mismatch_ch4), so one more unit on each ratio covers it.
+The model gives, for each channel, the smallest mirror ratio that keeps its predicted settling within 125 uV. The bank was sized when the model gave 13 for channel 1 and 8 for channels 2 to 4 at ss_hot with 8.5 uA (`signoff sim signoff/samux4.toml model --corner ss_hot` at 9eb4eb1), plus one unit on each for the bank's 3-sigma ratio error of 2.8% on output 1 and 2.6% on output 4 (rows bank_mismatch_ch1 and bank_mismatch_ch4). The model now meets the transistors within a few microvolts at the slow corners, and at ss_hot it gives 13 and 9 (release run at f0edd72). We keep k1 = 14 and k2 = 9. Channels 2 to 4 keep their room for mismatch inside the model row's half of the limit: at k2 less its 3-sigma error the model reads about 70 uV against 125 uV, and the frame reads 44.2 uV against 250 uV (design note taper-model-smallest-ratio).
 
 | bank | reference | power at tt | tapered against untapered | settling worst, ss_cold | settling worst, ss_hot | mismatch worst sample | run |
 |---|---|---|---|---|---|---|---|
 | k1 = 10, k2 = 6 | 10 uA at every corner | 1.80 mW | 70.7 % | 79.8 uV | not run | 169.1 uV | `make signoff` at 2df9def |
-| k1 = 14, k2 = 9 | from the corner | 2.61 mW | 73.7 % | 12.7 uV | 44.2 uV | 22.4 uV | this run |
+| k1 = 14, k2 = 9 | from the corner | 2.61 mW | 73.7 % | 12.7 uV | 44.3 uV | 22.4 uV | this run |
 
 The higher ratios needed a wider NMOS cascode and sink in the OTA to keep 50 mV of headroom at ff_hot (row ota_headroom), and a bank with wider mirror units that stays saturated at the OTAs' own bias inputs (row bank_ratio). The design notes on the taper at the low reference, the OTA's headroom and the bank's cascode have the steps.
 
@@ -107,12 +113,12 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics, draws and extracts the slice (Magic's output goes to logs under build/layout), builds the sequencer's co-simulation, and runs the frame bench at tt, printing its figures |
+| `make` | netlists the schematics (the Makefile sets the kit name, PDK=sky130A, and fails a netlist in which xschem left a device out), draws and extracts the slice (Magic's output goes to logs under build/layout), builds the sequencer's co-simulation, and runs the frame bench at tt, printing its figures |
 | `make check` | runs the Python tests, then both sign-offs whole (`signoff run signoff/samux4.toml` and `signoff run signoff/sha.toml`) |
-| `make datasheet` | writes doc/datasheet.md and its plots from the last `make signoff` and its model runs |
+| `make datasheet` | redraws the layout plot and writes doc/datasheet.md and its plots from the last whole sign-off under build/signoff (`RUNS=DIR` for another run folder) |
 | `make layout` | draws the slice into build/layout/sha.gds |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI |
-| `make accuracy` | the frame bench at ss_cold with tighter simulation accuracy, outside CI |
+| `make accuracy` | the frame bench at ss_cold with tighter simulation accuracy, outside CI (recorded in doc/crossings.rst) |
 | `make layout-png` | redraws doc/sha_layout.png from the GDS |
 | `signoff sim signoff/samux4.toml BENCH --corner tt` | one bench at one corner, while designing |
 
@@ -131,7 +137,7 @@ Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`)
 | phase_gen | xschem/phase_gen.sch | non-overlapping p1p, p1, p2 and the slot enables `sel_k AND p2` |
 | samux4 | spice/samux4.spice | the top, with estimated wire loads on the long nets |
 | seq | rtl/seq.sv | slot sequencer (SystemVerilog), co-simulated in the frame bench through d_cosim and Icarus, and taken through the stock OpenROAD flow (flow/seq) |
-| model | samux4/model.py | error and noise model: slewing and linear settling of each slot from block runs, static errors and noise |
+| model | samux4/model.py | error and noise model: each slot's settling from the OTA's measured transfer curve, fold pole and the extracted slice, split into slewing, linear settling, kickback and droop, with static errors, INL and noise |
 
 | samux4 port | direction | meaning |
 |---|---|---|
@@ -180,7 +186,7 @@ Each bench is a plain ngspice deck in `bench/`, except the three commands at the
 | phases | the sequencer in d_cosim driving phase_gen's transistors | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 44 s (b4329ae) |
 | ota_op | OTA operating point with the outputs at either end of the swing, biased from the bank at channel 1's and channel 2's ratios | ota_gain, ota_headroom | 2 s (b4329ae) |
 | bank | each output's ratio error and saturation margin with an OTA in hold on every output, compliance and start-up | bank_ratio | 7 s (b4329ae, before the OTA loads) |
-| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transconductance, largest current, fold pole and input against output swing from the bank's own outputs, the mux's resistance and capacitance, .noise in hold, and channel 4's slot on transistors at its design ratio and two lower ones | model_agreement, model_settling, inl | 156 s (cf34c82) |
+| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transfer curve, pin capacitances, fold pole (fitted over an AC sweep) and input against output swing from the bank's own outputs, the mux's resistance at both ends of the swing and its capacitance, the mux charge at five levels behind an SHA in hold, .noise in hold at 85 C, channel 4's slot and channel 1's flip on transistors at their design ratios and two lower ones, each window from phase_gen's edges | model_agreement, model_agreement_ch1, model_settling, inl | 146 s (f0edd72, wall time of its run folder in the release run) |
 | seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases, then 40,000 cycles of seeded random converts and resets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | 42 s (af1cdbd) |
 | seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 measured from its transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 181 s (ec67486) |
 
@@ -188,12 +194,12 @@ The frame measurement (`samux4/frame.py`) reads the load 2 ns after each enable 
 
 ## Faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each fails its row on the figure. All four are caught in the run above.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each fails its row on the figure. All four are caught in the release run above, where samux4's fault phase took 423 s.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 6.24 to 12.40 mV over the four corners against 2 mV |
-| bank_channel1_unit | samux4 | channel 1's mirror device in the bank left at one unit instead of k1 | model_settling, 432 to 500 mV predicted for channel 1 against 125 uV |
+| bank_channel1_unit | samux4 | channel 1's mirror device in the bank left at one unit instead of k1 | model_settling, 402 to 478 mV predicted for channel 1 against 125 uV |
 | seq_slot_short | samux4 | slot 2 of seq one cycle long | sequencer_bench, 4136 failures |
 | cs_top_plate_open | sha | the Cs top-plate loop stops one column short, leaving two units open | lvs (8 MIM devices in the layout against 6) |
 
