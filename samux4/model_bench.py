@@ -11,6 +11,7 @@ import numpy as np
 
 from samux4 import model
 from samux4.model import ModelError
+from samux4.waveform import WaveformError, load_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -77,19 +78,15 @@ def numbers(text, pattern, required=True):
     return found
 
 
-def table(path):
-    """A table written by wrdata with wr_singlescale and wr_vecnames, by column name"""
+def table(path, scale):
+    """A wrdata table by column name, with at least two columns and three rows"""
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ModelError(f"{path}: {error}") from None
-    if len(names) < 2 or rows.shape[0] < 3 or rows.shape[1] != len(names):
-        raise ModelError(f"{path}: no table of {len(names)} columns")
-    if not np.all(np.isfinite(rows)):
-        raise ModelError(f"{path}: values that are not numbers")
-    return {name: rows[:, i] for i, name in enumerate(names)}
+        columns = load_table(path, scale)
+    except WaveformError as error:
+        raise ModelError(str(error)) from None
+    if len(columns) < 2 or len(columns[scale]) < 3:
+        raise ModelError(f"{path}: a table needs two columns and three rows")
+    return columns
 
 
 NUMBER = r"([-+0-9.eE]+)"
@@ -287,10 +284,10 @@ def run_ota(work, header, netlist, output, ratios, swing_ratios, name):
             raise ModelError(f"the OTA run gave no complete figures at ratio {ratio:g}")
 
         # the restoring current rises with the input, so the sweep's sign is turned
-        curve = table(work / f"ota_curve_{output}_{ratio:g}")
+        curve = table(work / f"ota_curve_{output}_{ratio:g}", "v-sweep")
         inputs, currents = model.odd_part(curve["v-sweep"], -curve["idiff"])
         gm = float(np.interp(0.0, inputs, np.gradient(currents, inputs)))
-        sweep = table(work / f"ota_gm_{output}_{ratio:g}")
+        sweep = table(work / f"ota_gm_{output}_{ratio:g}", "frequency")
         pole = model.fitted_pole(sweep["frequency"], sweep["g_real"] + 1j * sweep["g_imag"])
         if not gm > 0:
             raise ModelError(f"the OTA shows no transconductance at ratio {ratio:g}")

@@ -7,8 +7,8 @@ class WaveformError(Exception):
     pass
 
 
-def load_table(path):
-    """Read a table written with wr_singlescale and wr_vecnames set."""
+def load_table(path, scale="time"):
+    """Read a table written with wr_singlescale and wr_vecnames set, whose first column is scale."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -18,14 +18,14 @@ def load_table(path):
     except (OSError, ValueError) as error:
         raise WaveformError(f"{path}: {error}") from error
 
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: no 'time' header line")
+    if not header or header[0] != scale:
+        raise WaveformError(f"{path}: no '{scale}' header line")
     if rows.shape[0] < 2 or rows.shape[1] != len(header):
         raise WaveformError(f"{path}: {rows.shape[1] if rows.size else 0} columns under {len(header)} names")
     if not np.all(np.isfinite(rows)):
         raise WaveformError(f"{path}: values that are not numbers")
     if np.any(np.diff(rows[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+        raise WaveformError(f"{path}: {scale} runs backwards")
     return {name: rows[:, i] for i, name in enumerate(header)}
 
 

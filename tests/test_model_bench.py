@@ -61,12 +61,12 @@ def test_numbers():
 def test_table(tmp_path):
     path = tmp_path / "curve"
     path.write_text("v-sweep idiff\n-1.0e-01 2.0e-05\n0.0 1.0e-07\n1.0e-01 -2.0e-05\n")
-    columns = model_bench.table(path)
+    columns = model_bench.table(path, "v-sweep")
     assert sorted(columns) == ["idiff", "v-sweep"]
     assert list(columns["v-sweep"]) == [-0.1, 0.0, 0.1]
     assert list(columns["idiff"]) == [2e-5, 1e-7, -2e-5]
     with pytest.raises(ModelError):
-        model_bench.table(tmp_path / "missing")
+        model_bench.table(tmp_path / "missing", "v-sweep")
 
 
 @pytest.mark.parametrize("text", [
@@ -81,7 +81,7 @@ def test_table_refuses_a_garbled_file(tmp_path, text):
     path = tmp_path / "curve"
     path.write_text(text)
     with pytest.raises(ModelError):
-        model_bench.table(path)
+        model_bench.table(path, "v-sweep")
 
 
 def test_parameters_and_design_ratios():
