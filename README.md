@@ -122,7 +122,7 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 | `make layout-png` | redraws doc/sha_layout.png from the GDS |
 | `signoff sim signoff/samux4.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. `.ci/run` in a clean clone at commit 197aad1, at a path with capital letters, with an empty HOME and a read-only shared folder beside it, took 24.2 minutes on 8 cores (140 CPU minutes). It passed all 157 tests, ended SIGNOFF OPEN for samux4 (pad_overrange, out of reach and listed in signoff/pending) and SIGNOFF PASS for sha, and caught every planted fault. samux4's spec check took 915 s and its fault run 471 s, and its run folders add up to 115.6 minutes of a core, the frame bench 34.2 of them and the model 14.3. Each run draws and extracts the slice afresh. `signoff run --release` at f0edd72, which differs from 197aad1 only in the datasheet's text and the documents, passed its release bars on both configurations, with samux4 OPEN on the out-of-reach row alone.
+Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. `.ci/run` in a clean clone at commit 367ee40, at a path with capital letters, with an empty HOME and a read-only shared folder beside it, took 22.6 minutes on 8 cores (134 CPU minutes). It passed all 157 tests, ended SIGNOFF OPEN for samux4 (pad_overrange, out of reach and listed in signoff/pending) and SIGNOFF PASS for sha, and caught every planted fault. samux4's spec check took 955 s and its fault run 343 s, and its run folders add up to 122.6 minutes of a core, the frame bench 41.9 of them and the model 13.9. An earlier clean-clone run at 197aad1 took 24.2 minutes with 115.6 core-minutes, so the sum moves by several minutes with the machine's load. Each run draws and extracts the slice afresh. `signoff run --release` at f0edd72, which differs from 197aad1 only in the datasheet's text and the documents, passed its release bars on both configurations, with samux4 OPEN on the out-of-reach row alone.
 
 ## Blocks
 
