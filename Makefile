@@ -64,16 +64,16 @@ datasheet: python layout-png
 	python3 -m samux4.datasheet $(if $(RUNS),--runs $(RUNS))
 
 # sequencer build
-SEQUENCER_VVP := build/seq/frame_driver.vvp
+SEQUENCER_VVP := build/seq/frame_driver.vvp build/seq/modes_driver.vvp
 
 .PHONY: sequencer
 sequencer: $(SEQUENCER_VVP)
 build: sequencer
 
-$(SEQUENCER_VVP): rtl/seq.sv bench/frame_driver.sv
+build/seq/%_driver.vvp: rtl/seq.sv bench/%_driver.sv bench/bench_clock.sv
 	@mkdir -p $(@D)
-	@echo "sequencer co-simulation"
-	@iverilog -g2012 -s frame_driver -o $@ bench/frame_driver.sv rtl/seq.sv
+	@echo "sequencer co-simulation, $* driver"
+	@iverilog -g2012 -s $*_driver -o $@ bench/$*_driver.sv bench/bench_clock.sv rtl/seq.sv
 
 # slice layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

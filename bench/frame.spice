@@ -15,15 +15,21 @@ Cref iref 0 50f
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* Frame m holds from clock edge 100 (m + 1) + 30. Frame 0 has distinct
-* inputs, frames 1 and 2 alternate at full scale (2 is judged), and frames
-* 3 to 6 stop the clock for 400 ns at the end of slot 1, 2, 3 and 4.
-xseq vdd trk sel1 sel2 sel3 sel4 busy overrun convert sequencer
-+ reset_edge=30 stop1=438 stop2=548 stop3=658 stop4=768
+* Frame 0 holds from edge first_frame, two edges after ready rises, and
+* frame m 100 m edges later. Frame 0 has distinct inputs, frames 1 and 2
+* alternate at full scale (2 is judged), and frame 3 is the reference, with
+* the clock stopped for 400 ns at the end of each of its four slots.
+.param first_frame=284
+.param first_hold={5n + (first_frame - 1) * 10n}
+.model sequencer_driver d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/seq/frame_driver.vvp" "+reset_edge=30"
++ "+stop1=592" "+stop2=602" "+stop3=612" "+stop4=622"]
+xseq vdd trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4
++ ready busy overrun convert sequencer
 
 * Differential inputs through the 500 Ohm front end. The distinct values
 * of frame 0 change to alternating full scale in its track phase.
-.param change=1.8u
+.param change={first_hold + 500n}
 Vin1p src1p 0 PWL(0 0 200n 0.675 {change} 0.675 {change + 5n} 1.05)
 Vin1n src1n 0 PWL(0 0 200n 0.925 {change} 0.925 {change + 5n} 0.55)
 Vin2p src2p 0 PWL(0 0 200n 0.55 {change} 0.55 {change + 5n} 0.55)
@@ -45,11 +51,11 @@ Rs4n src4n in4n 500
 .option klu
 
 xdut in1p in1n in2p in2n in3p in3n in4p in4n outp outn vcm iref
-+ trk sel1 sel2 sel3 sel4 vdd 0 samux4
++ trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4 vdd 0 samux4
 
 .control
 set num_threads=1
-save outp outn busy overrun vdd_src i(Vdd) src1p src1n src2p src2n src3p src3n src4p src4n
+save outp outn busy overrun ready vdd_src i(Vdd) src1p src1n src2p src2n src3p src3n src4p src4n
 + xdut.en1 xdut.en2 xdut.en3 xdut.en4
 * The accuracy sweep tightens reltol and the largest step through .spiceinit
 set max_step = 1n
@@ -61,7 +67,8 @@ if $?frame_reltol
   echo reltol tightened to $frame_reltol
 end
 echo largest time step $max_step
-tran 0.1n 9.35u 0 $max_step
+* the reference frame's last read is near 7.83 us
+tran 0.1n 7.9u 0 $max_step
 let en1 = v(xdut.en1)
 let en2 = v(xdut.en2)
 let en3 = v(xdut.en3)
@@ -74,6 +81,6 @@ let vsupply = v(vdd_src)
 let isupply = -i(Vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata frame.dat outp outn en1 en2 en3 en4 busy overrun vsupply isupply vin1 vin2 vin3 vin4
+wrdata frame.dat outp outn en1 en2 en3 en4 busy overrun ready vsupply isupply vin1 vin2 vin3 vin4
 .endc
 .end

@@ -2,11 +2,13 @@
 
 .include ../spice/bank_ratios.inc
 
-Vdd vdd_src 0 PWL(0 0 300n {vdd})
+* The run starts from the operating point in track, because each sample
+* runs alone and power-up is judged by the startup and frame benches.
+Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 0.5
 Vcm vcm_src 0 0.8
 Rcm vcm_src vcm 50
-Iref vdd iref_source PWL(0 0 300n {iref})
+Iref vdd iref_source {iref}
 Rref vdd iref_source 10Meg
 Vref iref_source iref 0
 
@@ -24,7 +26,8 @@ xpad1n in1n core1n vdd 0 pad
 xpad4p in4p core4p vdd 0 pad
 xpad4n in4n core4n vdd 0 pad
 
-xbank iref bank1 ibias2 ibias3 bank4 vdd 0 bias_bank k1={k1} k2={k2}
+* four channels on, channel 1 boosted
+xbank iref bank1 ibias2 ibias3 bank4 vdd vdd vdd vdd vdd 0 0 0 vdd 0 bias_bank k1={k1} k2={k2}
 Vbank1 ibias1 bank1 0
 Vbank4 ibias4 bank4 0
 
@@ -44,21 +47,21 @@ xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * frame, the judged frame, then channel 1's and channel 4's slots each
 * extended by 400 ns. Channel 1's slot opens on a load left at -FS by
 * channel 4, and channel 4's on +FS from channel 1.
-Vtrk trk_src 0 PWL(0 0 300n {vdd}
-+ 1u {vdd} 1.0002u 0 1.4u 0 1.4002u {vdd}
-+ 2u {vdd} 2.0002u 0 2.4u 0 2.4002u {vdd}
-+ 3u {vdd} 3.0002u 0 3.8u 0 3.8002u {vdd}
-+ 4.4u {vdd} 4.4002u 0 5.2u 0 5.2002u {vdd})
+Vtrk trk_src 0 PWL(0 {vdd}
++ 0.2u {vdd} 0.2002u 0 0.6u 0 0.6002u {vdd}
++ 1.2u {vdd} 1.2002u 0 1.6u 0 1.6002u {vdd}
++ 2.2u {vdd} 2.2002u 0 3.0u 0 3.0002u {vdd}
++ 3.6u {vdd} 3.6002u 0 4.4u 0 4.4002u {vdd})
 Vsel1 sel1_src 0 PWL(0 0
-+ 1u 0 1.0002u {vdd} 1.09u {vdd} 1.0902u 0
-+ 2u 0 2.0002u {vdd} 2.09u {vdd} 2.0902u 0
-+ 3u 0 3.0002u {vdd} 3.49u {vdd} 3.4902u 0
-+ 4.4u 0 4.4002u {vdd} 4.49u {vdd} 4.4902u 0)
++ 0.2u 0 0.2002u {vdd} 0.29u {vdd} 0.2902u 0
++ 1.2u 0 1.2002u {vdd} 1.29u {vdd} 1.2902u 0
++ 2.2u 0 2.2002u {vdd} 2.69u {vdd} 2.6902u 0
++ 3.6u 0 3.6002u {vdd} 3.69u {vdd} 3.6902u 0)
 Vsel4 sel4_src 0 PWL(0 0
-+ 1.3u 0 1.3002u {vdd} 1.39u {vdd} 1.3902u 0
-+ 2.3u 0 2.3002u {vdd} 2.39u {vdd} 2.3902u 0
-+ 3.7u 0 3.7002u {vdd} 3.79u {vdd} 3.7902u 0
-+ 4.7u 0 4.7002u {vdd} 5.19u {vdd} 5.1902u 0)
++ 0.5u 0 0.5002u {vdd} 0.59u {vdd} 0.5902u 0
++ 1.5u 0 1.5002u {vdd} 1.59u {vdd} 1.5902u 0
++ 2.9u 0 2.9002u {vdd} 2.99u {vdd} 2.9902u 0
++ 3.9u 0 3.9002u {vdd} 4.39u {vdd} 4.3902u 0)
 Rtrk trk_src trk 200
 Rsel1 sel1_src sel1 200
 Rsel4 sel4_src sel4 200
@@ -72,7 +75,7 @@ Rsel3 sel0 sel3 200
 .control
 set num_threads=1
 save v(outp) v(outn) v(en1) v(en4) v(vdd) i(vbank1) i(vbank4) i(vref) v(ratio1) v(ratio4)
-tran 0.2n 5.25u 0 1n
+tran 0.2n 4.45u 0 1n
 let vd = v(outp) - v(outn)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
@@ -100,13 +103,12 @@ echo offset_ch1_mv = $&offset_ch1_mv
 echo offset_ch4_mv = $&offset_ch4_mv
 
 * Bank ratios against the current that enters the iref pin, for the taper's
-* mismatch room. They are taken in track after the judged frame, because the
-* bank's gate line takes about a microsecond to settle after power-up.
-meas tran bank1 avg i(vbank1) from=3.85u to=4.35u
-meas tran bank4 avg i(vbank4) from=3.85u to=4.35u
-meas tran reference avg i(vref) from=3.85u to=4.35u
-meas tran ratio1 find v(ratio1) at=4u
-meas tran ratio4 find v(ratio4) at=4u
+* mismatch room, taken in track between the two extended frames
+meas tran bank1 avg i(vbank1) from=3.05u to=3.55u
+meas tran bank4 avg i(vbank4) from=3.05u to=3.55u
+meas tran reference avg i(vref) from=3.05u to=3.55u
+meas tran ratio1 find v(ratio1) at=3.2u
+meas tran ratio4 find v(ratio4) at=3.2u
 let bank_err_ch1_pct = 100 * (bank1 / (ratio1 * reference) - 1)
 let bank_err_ch4_pct = 100 * (bank4 / (ratio4 * reference) - 1)
 echo bank_err_ch1_pct = $&bank_err_ch1_pct

@@ -74,6 +74,9 @@ Itestn testn 0 1u
 Von on 0 {vdd}
 xron test test 0.8 0.8 0.8 0.8 0.8 0.8 on 0 0 on 0 on 0 on testp testn vdd 0 outmux
 
+* KLU takes about half the run time (it breaks only .noise)
+.option klu
+
 .control
 set num_threads=1
 save vdd outp outn hold_p hold_n en1 test testp testn

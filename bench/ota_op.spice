@@ -5,11 +5,12 @@
 .param outp_target={0.8 + 0.25*swing}
 .param outn_target={0.8 - 0.25*swing}
 
-* bank at the corner's reference: output 1 biases channel 1's OTA and output 2
-* channel 2's, the others sink from the supply
+* bank at the corner's reference with four channels on and channel 1 boosted:
+* output 1 biases channel 1's OTA and output 2 channel 2's, the others sink
+* from the supply
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
-xbank iref ibias1 ibias2 ibias3 ibias4 vdd 0 bias_bank k1={k1} k2={k2}
+xbank iref ibias1 ibias2 ibias3 ibias4 vdd vdd vdd vdd vdd 0 0 0 vdd 0 bias_bank k1={k1} k2={k2}
 Rspare3 ibias3 vdd 1k
 Rspare4 ibias4 vdd 1k
 

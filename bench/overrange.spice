@@ -14,16 +14,21 @@ Cref iref 0 50f
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* Frame m holds from clock edge 100 (m + 1) + 30, so the two frames hold at
-* 1.295 us and 2.295 us.
-xseq vdd trk sel1 sel2 sel3 sel4 busy overrun convert sequencer reset_edge=30
+* Frame 0 holds from edge first_frame, two edges after ready rises, and
+* frame 1 100 edges later.
+.param first_frame=284
+.param first_hold={5n + (first_frame - 1) * 10n}
+.model sequencer_driver d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/seq/frame_driver.vvp" "+reset_edge=30"]
+xseq vdd trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4
++ ready busy overrun convert sequencer
 
 * Channel 2's sources go 1 V beyond the rails in the track phase before
 * frame 0 (inp above vdd, inn below ground), so that the clamps conduct,
 * and come back to an input of the other sign in the track phase before
 * frame 1. Channel 3 is read right after it,
 * from a load left beyond full scale.
-.param over_start=0.9u over_end=1.8u high={vdd + 1} low=-1
+.param over_start={first_hold - 400n} over_end={first_hold + 500n} high={vdd + 1} low=-1
 Vin1p src1p 0 PWL(0 0 200n 0.925)
 Vin1n src1n 0 PWL(0 0 200n 0.675)
 Vin2p src2p 0 PWL(0 0 200n 0.675 {over_start} 0.675 {over_start + 5n} {high}
@@ -46,13 +51,14 @@ Rs4n src4n in4n 500
 .option klu
 
 xdut in1p in1n in2p in2n in3p in3n in4p in4n outp outn vcm iref
-+ trk sel1 sel2 sel3 sel4 vdd 0 samux4
++ trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4 vdd 0 samux4
 
 .control
 set num_threads=1
-save outp outn busy overrun vdd vdd_src src1p src1n src2p src2n src3p src3n src4p src4n
+save outp outn busy overrun ready vdd vdd_src src1p src1n src2p src2n src3p src3n src4p src4n
 + in2p in2n xdut.en1 xdut.en2 xdut.en3 xdut.en4
-tran 0.1n 2.75u 0 1n
+* frame 1's last read is near 4.23 us
+tran 0.1n 4.29u 0 1n
 let en1 = v(xdut.en1)
 let en2 = v(xdut.en2)
 let en3 = v(xdut.en3)
@@ -67,6 +73,6 @@ let pin2p = v(in2p)
 let pin2n = v(in2n)
 set wr_singlescale
 set wr_vecnames
-wrdata overrange.dat outp outn en1 en2 en3 en4 busy overrun vsupply supply vin1 vin2 vin3 vin4 pin2p pin2n
+wrdata overrange.dat outp outn en1 en2 en3 en4 busy overrun ready vsupply supply vin1 vin2 vin3 vin4 pin2p pin2n
 .endc
 .end

@@ -23,24 +23,30 @@ module seq_cosim (
 );
 
     // stimulus, in rising clk edges counted from 1
+    // A convert is taken from the 253rd edge after rst_n rises, once the
+    // power-up count has run out.
     localparam int RELEASE_EDGE  = 2;
-    localparam int FIRST_FRAME   = 10;
-    localparam int EARLY_CONVERT = 70;   // 60 cycles into the first frame
-    localparam int SECOND_FRAME  = 110;
-    localparam int RESET_EDGE    = 125;  // rst_n falls half a cycle later, in slot 2
-    localparam int RESET_RELEASE = 128;
-    localparam int THIRD_FRAME   = 135;
+    localparam int FIRST_FRAME   = 260;
+    localparam int EARLY_CONVERT = 320;  // 60 cycles into the first frame
+    localparam int SECOND_FRAME  = 360;
+    localparam int RESET_EDGE    = 375;  // rst_n falls half a cycle later, in slot 2
+    localparam int RESET_RELEASE = 378;
+    localparam int THIRD_FRAME   = 640;
+    localparam int SET_EDGE      = 650;  // taken where the third frame's trk rises
+    localparam int FOURTH_FRAME  = 790;  // channels 2 and 3, once ready again
     localparam int PULSE_CYCLES  = 2;
     localparam int CHECK_FROM    = 3;
-    localparam int REPORT_EDGE   = 180;
+    localparam int REPORT_EDGE   = 830;
     localparam int REPORT_LIMIT  = 20;
 
     int         edge_number = 0;
     logic       rst_n       = 1'b0;
-    logic [3:0] sel;
-    logic       overrun;
-    logic       trk_expected, busy_expected, overrun_expected;
-    logic [3:0] sel_expected;
+    logic       standby     = 1'b0;
+    logic [3:0] channels    = 4'b1111;
+    logic [3:0] sel, on, first;
+    logic       overrun, ready;
+    logic       trk_expected, busy_expected, overrun_expected, ready_expected;
+    logic [3:0] sel_expected, on_expected, first_expected;
     int         checked     = 0;
     int         failures    = 0;
 
@@ -48,7 +54,8 @@ module seq_cosim (
         return (number >= FIRST_FRAME   && number < FIRST_FRAME   + PULSE_CYCLES)
             || (number >= EARLY_CONVERT && number < EARLY_CONVERT + PULSE_CYCLES)
             || (number >= SECOND_FRAME  && number < SECOND_FRAME  + PULSE_CYCLES)
-            || (number >= THIRD_FRAME   && number < THIRD_FRAME   + PULSE_CYCLES);
+            || (number >= THIRD_FRAME   && number < THIRD_FRAME   + PULSE_CYCLES)
+            || (number >= FOURTH_FRAME  && number < FOURTH_FRAME  + PULSE_CYCLES);
     endfunction
 
     initial convert = 1'b0;
@@ -65,6 +72,8 @@ module seq_cosim (
     always @(posedge clk) begin
         edge_number = edge_number + 1;
         convert <= convert_high(edge_number + 1);
+        if (edge_number + 1 == SET_EDGE)
+            channels <= 4'b0110;
         if (edge_number == RELEASE_EDGE || edge_number == RESET_RELEASE)
             rst_n <= 1'b1;
         if (edge_number == REPORT_EDGE) begin
@@ -78,25 +87,35 @@ module seq_cosim (
             rst_n <= 1'b0;
 
     seq sequencer (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .convert (convert),
-        .trk     (trk),
-        .sel     (sel),
-        .busy    (busy),
-        .overrun (overrun)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .convert  (convert),
+        .standby  (standby),
+        .channels (channels),
+        .trk      (trk),
+        .sel      (sel),
+        .busy     (busy),
+        .overrun  (overrun),
+        .on       (on),
+        .first    (first),
+        .ready    (ready)
     );
 
     assign {sel4, sel3, sel2, sel1} = sel;
 
     seq_reference reference (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .convert (convert),
-        .trk     (trk_expected),
-        .sel     (sel_expected),
-        .busy    (busy_expected),
-        .overrun (overrun_expected)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .convert  (convert),
+        .standby  (standby),
+        .channels (channels),
+        .trk      (trk_expected),
+        .sel      (sel_expected),
+        .busy     (busy_expected),
+        .overrun  (overrun_expected),
+        .on       (on_expected),
+        .first    (first_expected),
+        .ready    (ready_expected)
     );
 
     // checks at mid-cycle
@@ -126,6 +145,11 @@ module seq_cosim (
                 check($sformatf("sel[%0d]", k), sel[k], sel_expected[k]);
             check("busy", busy, busy_expected);
             check("overrun", overrun, overrun_expected);
+            for (int k = 0; k < 4; k++) begin
+                check($sformatf("on[%0d]", k), on[k], on_expected[k]);
+                check($sformatf("first[%0d]", k), first[k], first_expected[k]);
+            end
+            check("ready", ready, ready_expected);
         end
     end
 

@@ -13,7 +13,7 @@ for tool in iverilog vvp ngspice envsubst timeout; do
 done
 
 # time limits of the co-simulation: vvp must start within a minute, and the
-# whole run takes about 30 s of a core
+# whole run takes about 70 s of a core
 START_SECONDS=60
 RUN_SECONDS=300
 

@@ -61,8 +61,11 @@ save clk convert busy trk sel1 sel2 sel3 sel4 p1p p1 p2 en1 en2 en3 en4
 
 * Keep the print step at 0.1 ns, because smaller steps abort the
 * co-simulated run with a timestep too small. The reference reports at
-* edge 180, at 1.795 us.
-tran 0.1n 1.81u
+* edge 830, at 8.295 us.
+* The largest step is 0.5 ns, so that the power-up waits, where only the
+* clock moves, cost a few steps a cycle. The edges of a frame move by at
+* most 0.03 ns against a 0.1 ns largest step, and the run takes half as long.
+tran 0.1n 8.31u 0 0.5n
 
 * timing table for the datasheet, in the run folder
 set wr_singlescale

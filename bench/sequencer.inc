@@ -1,58 +1,38 @@
-* Slot sequencer for benches: seq and its convert counter in Icarus, bench clock and reset
-* Xname vdd trk sel1 sel2 sel3 sel4 busy overrun convert sequencer [reset_edge=2] [stop1=E ... stop4=E]
+* Slot sequencer for benches: seq, its bench clock and a bench driver in Icarus
+* Xname vdd trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4
+* + ready busy overrun convert sequencer
 
-* Edge n is the n-th rising edge of the 100 MHz clock, the first at 5 ns.
-* rst_n rises after edge reset_edge and a convert is raised every 100
-* counted edges, so frame m (from 0) holds from edge reset_edge + 100 (m + 1).
-* stopN = E holds the clock low for 400 ns after edge E. Fill the stops from
-* stop1 on, in rising order. Slot k (1 to 4) of frame m is extended by a stop
-* at edge reset_edge + 100 (m + 1) + 10 k - 2, and every later edge, convert
-* included, moves 400 ns. Outputs swing from 0 to v(vdd). The simulation
-* is build/seq/frame_driver.vvp (make sequencer).
+* The deck's own .model sequencer_driver names the driver's simulation in
+* build/seq (make sequencer), which sets the converts and the modes, and
+* passes it the bench clock's plusargs. Edge n of the 100 MHz clock rises at
+* 5 + 10 (n - 1) ns. +reset_edge=R releases rst_n after edge R, and
+* +stopK=E holds the clock low for 400 ns after edge E, which moves every
+* later edge. The k-th slot (from 1) of a frame whose hold starts at edge F
+* ends 400 ns later with a stop at edge F + 10 k - 2. Outputs swing from 0 to
+* v(vdd).
 
-.subckt sequencer vdd trk sel1 sel2 sel3 sel4 busy overrun convert
-+ reset_edge=2 stop1=1e6 stop2=2e6 stop3=3e6 stop4=4e6
-.param period=10n edge=100p stop_length=400n
-.param first_edge={period/2}
-.param stop_time1={first_edge + (stop1 - 0.4) * period}
-.param stop_time2={first_edge + (stop2 - 0.4) * period + stop_length}
-.param stop_time3={first_edge + (stop3 - 0.4) * period + 2 * stop_length}
-.param stop_time4={first_edge + (stop4 - 0.4) * period + 3 * stop_length}
-.param release_time={first_edge + (reset_edge - 0.4) * period}
-
-* clock with stop windows
-* The free-running clock is gated in its low phase for exactly 40 periods,
-* so it comes back in phase and no runt pulse is made.
-Vclock clock_free 0 PULSE(0 {vdd} {first_edge - edge/2} {edge} {edge}
-+ {period/2 - edge} {period})
-Vgate clock_gate 0 PWL(0 1
-+ {stop_time1} 1 {stop_time1 + 10p} 0 {stop_time1 + stop_length} 0 {stop_time1 + stop_length + 10p} 1
-+ {stop_time2} 1 {stop_time2 + 10p} 0 {stop_time2 + stop_length} 0 {stop_time2 + stop_length + 10p} 1
-+ {stop_time3} 1 {stop_time3 + 10p} 0 {stop_time3 + stop_length} 0 {stop_time3 + stop_length + 10p} 1
-+ {stop_time4} 1 {stop_time4 + 10p} 0 {stop_time4 + stop_length} 0 {stop_time4 + stop_length + 10p} 1)
-Bclock clock_source 0 V = v(clock_free) * v(clock_gate)
-Rclock clock_source clk 50
-Cclock clk 0 10f
-
-* reset
-Vreset reset_source 0 PWL(0 0 {release_time} 0 {release_time + edge} {vdd})
-Rreset reset_source rst_n 50
-Creset rst_n 0 10f
+.subckt sequencer vdd trk sel1 sel2 sel3 sel4 on1 on2 on3 on4
++ first1 first2 first3 first4 ready busy overrun convert
 
 * co-simulation
-abridge_in [clk rst_n] [clk_digital rst_n_digital] bridge_in
-.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=150p fall_delay=150p
-
-aseq [clk_digital rst_n_digital]
+* The clock runs inside the simulation, so the driver has no inputs and the
+* analog steps meet breakpoints only where an output moves. A clock source
+* brought in through a bridge set four breakpoints a period and took four
+* times the run time.
+aseq null
 + [trk_digital sel1_digital sel2_digital sel3_digital sel4_digital
-+ busy_digital overrun_digital convert_digital] sequencer_logic
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/frame_driver.vvp"]
-+ delay=150p
++ on1_digital on2_digital on3_digital on4_digital
++ first1_digital first2_digital first3_digital first4_digital
++ ready_digital busy_digital overrun_digital convert_digital] sequencer_driver
 
 abridge_out [trk_digital sel1_digital sel2_digital sel3_digital sel4_digital
-+ busy_digital overrun_digital convert_digital]
++ on1_digital on2_digital on3_digital on4_digital
++ first1_digital first2_digital first3_digital first4_digital
++ ready_digital busy_digital overrun_digital convert_digital]
 + [trk_level sel1_level sel2_level sel3_level sel4_level
-+ busy_level overrun_level convert_level] bridge_out
++ on1_level on2_level on3_level on4_level
++ first1_level first2_level first3_level first4_level
++ ready_level busy_level overrun_level convert_level] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 
 * output stage
@@ -68,6 +48,23 @@ Rsel1 sel1_source sel1 200
 Rsel2 sel2_source sel2 200
 Rsel3 sel3_source sel3 200
 Rsel4 sel4_source sel4 200
+Bon1 on1_source 0 V = v(vdd) * v(on1_level)
+Bon2 on2_source 0 V = v(vdd) * v(on2_level)
+Bon3 on3_source 0 V = v(vdd) * v(on3_level)
+Bon4 on4_source 0 V = v(vdd) * v(on4_level)
+Bfirst1 first1_source 0 V = v(vdd) * v(first1_level)
+Bfirst2 first2_source 0 V = v(vdd) * v(first2_level)
+Bfirst3 first3_source 0 V = v(vdd) * v(first3_level)
+Bfirst4 first4_source 0 V = v(vdd) * v(first4_level)
+Ron1 on1_source on1 200
+Ron2 on2_source on2 200
+Ron3 on3_source on3 200
+Ron4 on4_source on4 200
+Rfirst1 first1_source first1 200
+Rfirst2 first2_source first2 200
+Rfirst3 first3_source first3 200
+Rfirst4 first4_source first4 200
+Bready ready 0 V = v(vdd) * v(ready_level)
 Bbusy busy 0 V = v(vdd) * v(busy_level)
 Boverrun overrun 0 V = v(vdd) * v(overrun_level)
 Bconvert convert 0 V = v(vdd) * v(convert_level)

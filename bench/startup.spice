@@ -1,5 +1,6 @@
 * startup: channel 1 from a supply ramp with every node at 0 V
 .include ../spice/samux4.spice
+.include sequencer.inc
 
 * supply ramp and references
 Vdd vdd_src 0 PWL(0 0 1u {vdd})
@@ -22,30 +23,46 @@ Rs3n mid in3n 500
 Rs4p mid in4p 500
 Rs4n mid in4n 500
 
-* Logic inputs follow the supply ramp. The first hold starts at 2 us and
-* channel 1's slot closes 90 ns later, as the sequencer would drive them.
-Vtrk trk_src 0 PWL(0 0 1u {vdd} 2u {vdd} 2.0002u 0)
-Rtrk trk_src trk 200
-Vsel1 sel1_src 0 PWL(0 0 2u 0 2.0002u {vdd} 2.09u {vdd} 2.0902u 0)
-Rsel1 sel1_src sel1 200
-Vsel0 sel0 0 0
-Rsel2 sel0 sel2 200
-Rsel3 sel0 sel3 200
-Rsel4 sel0 sel4 200
+* The sequencer's reset is released at the end of the supply ramp, and the
+* first convert is taken two edges after ready rises, at edge 354.
+.model sequencer_driver d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/seq/frame_driver.vvp" "+reset_edge=100"]
+xseq vdd trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4
++ ready busy overrun convert sequencer
 
 * converter load, 1 pF a side
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 xdut in1p in1n in2p in2n in3p in3n in4p in4n outp outn vcm iref
-+ trk sel1 sel2 sel3 sel4 vdd 0 samux4
++ trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4 vdd 0 samux4
+
+.option klu
 
 .control
 set num_threads=1
-save v(xdut.hold1p) v(xdut.hold1n) v(vcm) v(trk)
-tran 0.2n 2.1u uic
+save v(xdut.hold1p) v(xdut.hold1n) v(vcm) v(vdd) v(ready) v(busy) v(overrun) v(sel1)
+tran 0.2n 3.7u 0 1n uic
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let t_ready = 0
+let t_hold = 0
+let t_read = 0
+meas tran t_ready when v(ready)=$&half rise=1
+meas tran t_hold when v(busy)=$&half rise=1
+* The read instant is where sel1 falls, ahead of en1, as the slot ends. At
+* en1's own fall the mux's charge already kicks the common mode.
+meas tran t_read when v(sel1)=$&half fall=1
+if t_read le t_hold or t_hold le t_ready or t_ready eq 0
+  echo startup: channel 1 was not read in a hold after ready rose
+  quit 1
+end
+if vecmax(v(overrun)) gt half
+  echo startup: overrun rose
+  quit 1
+end
 let cm = (v(xdut.hold1p) + v(xdut.hold1n)) / 2 - v(vcm)
-meas tran cm_read find cm at=2.09u
+meas tran cm_read find cm at=$&t_read
+echo ready at $&t_ready s, first hold at $&t_hold s, read at $&t_read s
 let cm_err_mv = abs(cm_read) * 1000
 echo cm_err_mv = $&cm_err_mv
 .endc

@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from samux4 import frame, model  # noqa: E402
+from samux4 import frame, model, modes  # noqa: E402
 from samux4.model import ModelError  # noqa: E402
 from samux4.model_bench import build_slice  # noqa: E402
 from samux4.waveform import WaveformError, crossings, load_table  # noqa: E402
@@ -69,6 +69,8 @@ PORTS = [
     ("iref", "analog in", "bias reference current into the pin"),
     ("trk", "digital in", "high in track, low in hold"),
     ("sel1 ... sel4", "digital in", "mux slot enables, at most one high"),
+    ("on1 ... on4", "digital in", "bias of channel k on, k2 units of the bank"),
+    ("first1 ... first4", "digital in", "with on k, channel k also takes the bank's boost group (k1 in all)"),
     ("vdd, vss", "supply", "1.62 to 1.98 V"),
 ]
 
@@ -76,10 +78,15 @@ SEQUENCER_PORTS = [
     ("clk", "in", "100 MHz clock"),
     ("rst_n", "in", "asynchronous assert, synchronous release"),
     ("convert", "in", "synchronous to clk, a rising edge starts a hold"),
+    ("standby", "in", "synchronous, taken at every idle edge (not busy and no convert accepted there)"),
+    ("channels[3:0]", "in", "the channels to read, taken like standby (0000 counts as standby)"),
     ("trk, sel[3:0]", "out", "to samux4"),
+    ("on[3:0], first[3:0]", "out", "to samux4's on1 to on4 and first1 to first4, first marking the lowest "
+                                   "channel on"),
+    ("ready", "out", "low for 250 cycles after reset, in standby, and for 100 cycles after on or first changes"),
     ("busy", "out", "high from the convert edge to the end of the last slot"),
-    ("overrun", "out", "sticky until reset, set by a convert edge that comes while busy or less than "
-                       "100 cycles after the last accepted one"),
+    ("overrun", "out", "sticky until reset, set by a convert edge that comes while busy, while ready is low or "
+                       "less than 100 cycles after the last accepted one"),
 ]
 
 ABSOLUTE_MAXIMUM = [
@@ -94,6 +101,9 @@ ABSOLUTE_MAXIMUM = [
 
 # The bank as it was before the corners carried iref, from the whole sign-off then
 BEFORE = {"k1": 10, "k2": 6, "power_mw": 1.80, "taper_pct": 70.7, "run": "`make signoff` at 2df9def"}
+
+# The co-simulation stops 40 cycles into the frame with channels 2 and 3.
+PAIR_CYCLES = 38
 
 TIMING_SIGNALS = ["clk", "convert", "busy", "trk", "sel1", "sel2", "sel3", "sel4",
                   "p1p", "p1", "p2", "en1", "en2", "en3", "en4"]
@@ -388,6 +398,7 @@ class Timing:
     zero: float       # the clock edge that samples convert
     period: float
     end: float        # the clock edge of the next accepted convert
+    pair: float       # the clock edge that samples the convert of the frame with channels 2 and 3
 
 
 def read_timing(runs):
@@ -411,21 +422,29 @@ def read_timing(runs):
     if abs((end - zero) / period - FRAME_CYCLES) > 0.5:
         raise DatasheetError(f"{path}: the second frame starts {(end - zero) / period:.1f} cycles after the first, "
                              f"not {FRAME_CYCLES}")
-    return Timing(table, threshold, zero, period, end)
+
+    # the last frame reads channels 2 and 3 alone
+    pair = edge_before(busy[-1])
+    window = (time >= pair) & (time < pair + PAIR_CYCLES * period)
+    read = [name for name in ("sel1", "sel2", "sel3", "sel4") if np.max(table[name][window]) > threshold]
+    if read != ["sel2", "sel3"]:
+        raise DatasheetError(f"{path}: the last frame reads {', '.join(read) or 'nothing'}, not sel2 and sel3")
+    return Timing(table, threshold, zero, period, end, pair)
 
 
-def timing_lines(timing):
-    """Each signal's edges in the first frame, from half a cycle before convert rises"""
+def timing_lines(timing, zero=None, cycles=FRAME_CYCLES):
+    """Each signal's edges in a frame, from 1.5 cycles before the edge that samples its convert"""
     time = timing.table["time"]
-    start = timing.zero - 1.5 * timing.period
-    stop = timing.end - 1.5 * timing.period
+    zero = timing.zero if zero is None else zero
+    start = zero - 1.5 * timing.period
+    stop = zero + (cycles - 1.5) * timing.period
     lines = ["| signal | rises (ns) | falls (ns) |", "|---|---|---|"]
     for name in TIMING_SIGNALS[1:]:
         cells = []
         for direction in (+1, -1):
             edges = crossings(time, timing.table[name], timing.threshold, direction)
             edges = edges[(edges >= start) & (edges < stop)]
-            cells.append(", ".join(f"{(t - timing.zero) * 1e9:.2f}" for t in edges) or "stays")
+            cells.append(", ".join(f"{(t - zero) * 1e9:.2f}" for t in edges) or "stays")
         lines.append(f"| {name} | {cells[0]} | {cells[1]} |")
     return lines
 
@@ -557,6 +576,30 @@ def plot_timing(timing, run, path):
         axis.set_xlabel("time (ns)", fontsize=8)
     footnote(figure_, f"Run {run}: seq_tb co-simulation at tt (d_cosim), traces at 0.75 of the supply, "
                       "edges taken at half the supply.")
+    save(figure_, path)
+
+
+def plot_modes(runs, run, corner, path):
+    table = read_table(runs / "samux4" / "spec" / "modes" / corner / "modes.dat", ["time"] + modes.COLUMNS)
+    time = table["time"] * 1e6
+    threshold = 0.5 * float(np.median(table["vsupply"]))
+    figure_, (top, bottom) = plt.subplots(2, 1, figsize=(8, 4.6), sharex=True, height_ratios=[1, 1.6])
+    names = ["ready", "busy", "on1", "on2", "on3", "on4", "first1", "first2"]
+    for index, name in enumerate(names):
+        offset = len(names) - 1 - index
+        top.plot(time, offset + 0.75 * table[name] / (2 * threshold), linewidth=0.8,
+                 color=COLORS[index % len(COLORS)])
+    top.set_yticks(range(len(names)))
+    top.set_yticklabels(reversed(names), fontsize=7)
+    top.set_title(f"Four-channel frame, standby with channels 2 and 3 written, wake-up, judged and reference "
+                  f"frames, {corner}", fontsize=9)
+    bottom.plot(time, (table["outp"] - table["outn"]) * 1e3, color="black", linewidth=0.8)
+    bottom.set_ylabel("load, differential (mV)", fontsize=8)
+    bottom.set_xlabel("time (us)", fontsize=8)
+    for axis in (top, bottom):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    footnote(figure_, f"Run {run}: modes bench at {corner}, whole circuit on transistors, slice extracted.")
     save(figure_, path)
 
 
@@ -701,6 +744,54 @@ def power_lines(runs, corners):
     for name, corner in corners.items():
         found = figures_in(runs / "samux4" / "spec" / "frame" / name / "post.log", ["power_mw"])
         lines.append(f"| {name} | {corner['vdd']:g} V | {found['power_mw']:.2f} mW |")
+    return lines
+
+
+def standby_lines(runs, corners, values):
+    lines = ["| corner | iref | standby power | bank start | bank wake-up | gate line move |",
+             "|---|---|---|---|---|---|"]
+    for name, corner in corners.items():
+        standby = single(values, "standby_power", name)
+        bank = figures_in(runs / "samux4" / "spec" / "bank" / name / "run.log",
+                          ["start_us", "wake_us", "gate_move_mv"])
+        lines.append(f"| {name} | {corner['params']['iref'] * 1e6:g} uA | {standby:.1f} uW | "
+                     f"{bank['start_us']:.2f} us | {bank['wake_us']:.2f} us | {bank['gate_move_mv']:.0f} mV |")
+    return lines
+
+
+def wake_lines(runs, values):
+    lines = ["| corner | ready after standby ends | channel 2 settling | channel 3 settling | worst static error |",
+             "|---|---|---|---|---|"]
+    for value in values.get("wake_function", []):
+        corner = value.corner
+        wake = figures_in(runs / "samux4" / "spec" / "modes" / corner / "post.log", ["wake_ns"])
+        lines.append(f"| {corner} | {wake['wake_ns']:.0f} ns | {single(values, 'wake_settling_ch2', corner):.1f} uV | "
+                     f"{single(values, 'wake_settling_ch3', corner):.1f} uV | {value.value:.2f} mV |")
+    if len(lines) == 2:
+        raise DatasheetError("the run has no wake_function row")
+    return lines
+
+
+def channel_power_lines(runs, values):
+    four = figures_in(runs / "samux4" / "spec" / "channels" / TYPICAL / "run.log", ["power_4ch_mw"])["power_4ch_mw"]
+    lines = ["| channels on | power in track at tt |", "|---|---|"]
+    for count in (1, 2, 3):
+        lines.append(f"| {count} | {single(values, f'power_{count}ch', TYPICAL):.2f} mW |")
+    lines.append(f"| 4 | {four:.2f} mW |")
+    return lines
+
+
+def set_taper_lines(taper, design, iref):
+    """Units on and the model's smallest ratios for each size of the channel set"""
+    lines = ["| channels on | units on | bank output current | smallest ratio read first | smallest ratio read later |",
+             "|---|---|---|---|---|"]
+    for count in (1, 2, 3, 4):
+        smallest = taper.get("smallest_by_set", str(count))
+        units = design[1] + (count - 1) * design[2]
+        later = "none read later" if count == 1 else (
+            f"{smallest['later']:g}" if smallest["later"] is not None else "none up to the largest ratio run")
+        first = f"{smallest['first']:g}" if smallest["first"] is not None else "none up to the largest ratio run"
+        lines.append(f"| {count} | {units:g} | {units * iref:.0f} uA | {first} | {later} |")
     return lines
 
 
@@ -905,6 +996,9 @@ def document(inputs):
         "|---|---|---|",
         *[f"| {a} | {b} | {c} |" for a, b, c in SEQUENCER_PORTS],
         "",
+        "samux4's on and first inputs come from seq's outputs of the same names. In standby every on and first "
+        "is low, which opens every switch of the bias bank and leaves the OTAs without bias.",
+        "",
         "## Operating range",
         "",
         "| quantity | range |",
@@ -929,8 +1023,8 @@ def document(inputs):
         "",
         "## Timing",
         "",
-        "seq counts clock cycles from the edge that samples a convert. trk falls at cycle 0 and rises at cycle 40, "
-        "and sel k+1 is high from cycle 10k to cycle 10k + 9. phase_gen turns trk into the switch phases p1p, p1 "
+        "seq counts clock cycles from the edge that samples a convert. With all four channels on, trk falls at "
+        "cycle 0 and rises at cycle 40, and sel k+1 is high from cycle 10k to cycle 10k + 9. phase_gen turns trk into the switch phases p1p, p1 "
         "and p2 without overlap, and each slot enable en k is sel k and p2, so that a slot closes at its read "
         "instant, 90 + 100k ns after hold starts. The diagram and the table below come from the seq_tb bench at "
         "tt, in which seq runs in Icarus and drives phase_gen's transistors (schematic) through d_cosim. The "
@@ -943,6 +1037,11 @@ def document(inputs):
         f"(seq_tb at {run}):",
         "",
         *timing_lines(inputs["timing"]),
+        "",
+        "With fewer channels on, the enabled channels take the slots in ascending order and trk rises after the "
+        "last one, at cycle 10 N for N channels. The seq_tb bench ends with a frame of channels 2 and 3:",
+        "",
+        *timing_lines(inputs["timing"], inputs["timing"].pair, PAIR_CYCLES),
         "",
         "The converter should sample each read after its enable has fallen. The frame bench reads the load "
         "2 ns after the fall. The load voltage of the judged frame at the slowest corner shows each slot "
@@ -1000,6 +1099,43 @@ def document(inputs):
         "the figure at tt is a row.",
         "",
         *power_lines(inputs["runs"], corners),
+        "",
+        "## Modes",
+        "",
+        "seq takes standby and the channel set at every edge between frames, and a convert accepted at the same "
+        "edge wins, so a frame always runs with the set in force when it started. The lowest enabled channel is "
+        "read first, flips in its own slot and gets the bank's boost group, k1 units in all, while every later "
+        "channel gets its k2 units. When the boost moves, the old first falls one cycle before the new one "
+        "rises, so two outputs are never joined. The bank's gate line (the iref node) never switches. Each "
+        "group of units reaches its output through NMOS switches at its cascode drain, so standby leaves only "
+        "the reference branch and two quarter-unit cascode-bias branches running.",
+        "",
+        "ready is low for 250 cycles (2.5 us) after reset, low in standby, and low for 100 cycles (1 us) after any "
+        "change of on or first. A convert while ready is low is refused and sets overrun. The power-up count "
+        "covers the bank's start from a supply ramp at the slowest corner, and the wake-up count covers the "
+        "bank's and the OTAs' return after standby.",
+        "",
+        f"Standby power of the whole circuit (standby bench, reference current counted), and the bank's start "
+        f"from a 200 ns supply ramp and its four-channel wake-up (bank bench, schematic), at {run}. The start and "
+        "wake-up run until every output is within 1% of its settled current.",
+        "",
+        *standby_lines(inputs["runs"], corners, values),
+        "",
+        "The first frame after standby is judged by the modes bench. A four-channel frame leaves channel 4's "
+        "value on the load, 1 us of standby follows, during which channels becomes 0110, and the convert comes "
+        "at the first edge with ready high. Channel 2 is read first with the boost and channel 3 second, each "
+        "against the same slot extended by 400 ns in the next frame. The bench runs at the slowest corner and "
+        "the leakiest one, because each run costs minutes of a core and the frame bench covers tt and ss_cold "
+        f"with the same circuit (whole circuit, slice extracted, at {run}).",
+        "",
+        *wake_lines(inputs["runs"], values),
+        "",
+        f"![first frame after standby at {FRAME_CORNER}](modes.png)",
+        "",
+        "Supply power with fewer channels on, in track with each count held after its wake-up (channels bench, "
+        f"tt, at {run}). The four-channel frame's own power is in the power row.",
+        "",
+        *channel_power_lines(inputs["runs"], values),
         "",
         "## Model",
         "",
@@ -1079,6 +1215,15 @@ def document(inputs):
     ]
     lines.append(taper_sentence(design, smallest))
     lines.append("")
+    lines += [
+        f"A channel set of N channels reads its lowest channel first, in slot 1 with the boost, and the others in "
+        f"slots 2 to N. So the model's search for slot k stands for the k-th read, and a smaller set needs no "
+        f"more than the four-channel bank. Units on, the bank's output current at tt ({typical_iref:g} uA) and "
+        f"the smallest ratios at {TAPER_CORNER} for each size:",
+        "",
+        *set_taper_lines(taper, design, typical_iref),
+        "",
+    ]
     power = single(values, "power", TYPICAL)
     saving = single(values, "taper_saving", TYPICAL)
     lines += [
@@ -1165,6 +1310,7 @@ def main(argv=None):
         run = inputs["run"]
         plot_timing(inputs["timing"], run, DOC / "timing.png")
         plot_frame(inputs["frame"], run, FRAME_CORNER, DOC / "frame_load.png")
+        plot_modes(inputs["runs"], run, FRAME_CORNER, DOC / "modes.png")
         plot_settling(inputs["frame"], curves, run, FRAME_CORNER, DOC / "settling_time.png")
         plot_bias(inputs["models"], run, DOC / "settling_bias.png")
         plot_noise(inputs["models"][NOISE_CORNER], run, NOISE_CORNER, DOC / "noise_blocks.png")

@@ -8,13 +8,13 @@ import numpy as np
 from samux4.waveform import WaveformError, average, crossings, load_table, value_at
 
 # Frame 0 has distinct inputs, 1 and 2 alternate at full scale (2 is judged),
-# and frames 3 to 6 extend the slot of channel 1 to 4 by 400 ns.
+# and frame 3 is the reference, with every slot extended by 400 ns.
 CHANNELS = 4
-FRAMES = 7
+FRAMES = 4
 DISTINCT = 0
 FIRST_ALTERNATING = 1
 JUDGED = 2
-EXTENDED = {1: 3, 2: 4, 3: 5, 4: 6}
+EXTENDED = {1: 3, 2: 3, 3: 3, 4: 3}
 
 READ_DELAY = 2e-9
 EXTENSION = 400e-9
@@ -23,7 +23,7 @@ OPENING_TOLERANCE = 5e-3
 OPENING_LEAD = 1e-9
 FRAME_PERIOD = 1e-6
 
-COLUMNS = ["outp", "outn", "busy", "overrun", "vsupply", "isupply"] + [
+COLUMNS = ["outp", "outn", "busy", "overrun", "ready", "vsupply", "isupply"] + [
     f"{name}{k}" for k in range(1, CHANNELS + 1) for name in ("en", "vin")
 ]
 
@@ -61,6 +61,9 @@ def frame_windows(table, columns, frames, error):
     starts = crossings(time, table["busy"], threshold, +1)
     if len(starts) != frames:
         raise error(f"busy pulsed {len(starts)} times, {frames} frames were run")
+    for start in starts:
+        if value_at(time, table["ready"], start) < threshold:
+            raise error(f"a frame started at {start * 1e9:.1f} ns with ready low")
     ends = np.append(starts[1:], time[-1])
     return differential, threshold, starts, ends
 

@@ -498,6 +498,13 @@ def report(work, header, netlist, corner):
                        for ch in (1, 2, 3, 4)}
     smallest = {ch: model.smallest_ratio(errors) for ch, errors in errors_by_ratio.items()}
 
+    # A set of n channels reads its lowest one first, in slot 1 with the boost,
+    # and the others in slots 2 to n, so slot k's search stands for the k-th read.
+    by_set = {}
+    for size in (1, 2, 3, 4):
+        later = [smallest[slot] for slot in range(2, size + 1)]
+        by_set[size] = {"first": smallest[1], "later": None if None in later else max(later, default=None)}
+
     # static errors, with the mux charge behind each channel's SHA
     charge = run_charge(work, header, netlist, [design[1], design[4]], wires)
     design_slice = {ch: build_slice(caps, otas[bank_output(ch)][design[ch]], mux, wires) for ch in (1, 4)}
@@ -542,6 +549,9 @@ def report(work, header, netlist, corner):
     for ch in (1, 2, 3, 4):
         ratio = smallest[ch]
         print(f"min_ratio_ch{ch} = {ratio if ratio is not None else -1:g}")
+    for size in (2, 3, 4):
+        later = by_set[size]["later"]
+        print(f"min_ratio_later_{size}ch = {later if later is not None else -1:g}")
     print(f"inl_ota_lsb = {max(i['ota'] for i in inl.values()):.4f}")
     print(f"inl_mux_lsb = {max(i['mux'] for i in inl.values()):.4f}")
     print(f"inl_lsb = {max(i['sum'] for i in inl.values()):.4f}")
@@ -569,6 +579,7 @@ def report(work, header, netlist, corner):
         "parts": parts,
         "prediction": prediction,
         "smallest_ratio": smallest,
+        "smallest_by_set": by_set,
         "inl_lsb": inl,
         "gain_error_mv": gain_mv,
         "mux_charge_mv": charge_mv,

@@ -16,7 +16,7 @@ HOLD = 400e-9
 # are 1 V beyond, less the drop across 500 Ohm while the clamps conduct.
 PIN_BEYOND = 0.5
 
-COLUMNS = ["outp", "outn", "busy", "overrun", "vsupply", "supply", "pin2p", "pin2n"] + [
+COLUMNS = ["outp", "outn", "busy", "overrun", "ready", "vsupply", "supply", "pin2p", "pin2n"] + [
     f"{name}{k}" for k in range(1, CHANNELS + 1) for name in ("en", "vin")
 ]
 

@@ -3,7 +3,7 @@
 .include bank_ratios.inc
 
 .subckt samux4 in1p in1n in2p in2n in3p in3n in4p in4n outp outn vcm iref
-+ trk sel1 sel2 sel3 sel4 vdd vss
++ trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4 vdd vss
 
 * input pads
 xpad1p in1p core1p vdd vss pad
@@ -15,8 +15,10 @@ xpad3n in3n core3n vdd vss pad
 xpad4p in4p core4p vdd vss pad
 xpad4n in4n core4n vdd vss pad
 
-* tapered bias: channel 1 at k1, channels 2 to 4 at k2
-xbank iref ibias1 ibias2 ibias3 ibias4 vdd vss bias_bank k1={k1} k2={k2}
+* Tapered bias. Each enabled channel gets k2 units, and the channel read
+* first gets the shared boost group on top, k1 in all.
+xbank iref ibias1 ibias2 ibias3 ibias4 on1 on2 on3 on4 first1 first2 first3 first4
++ vdd vss bias_bank k1={k1} k2={k2}
 
 * sample-and-hold channels, all the same cell
 xsha1 core1p core1n hold1p hold1n vcm ibias1 p1p p1pb p1 p1b p2 p2b vdd vss sha

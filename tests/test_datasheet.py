@@ -103,9 +103,9 @@ def write_timing(path, edges):
 def test_timing_edges_count_from_the_clock_edge_that_samples_convert(tmp_path):
     folder = tmp_path / "samux4" / "spec" / "seq_tb" / "tt"
     folder.mkdir(parents=True)
-    write_timing(folder / "timing.dat", {"busy": [(95.5e-9, 485.5e-9), (1095.5e-9, 1485.5e-9)],
+    write_timing(folder / "timing.dat", {"busy": [(95.5e-9, 485.5e-9), (1095.5e-9, 1485.5e-9)] + PAIR_BUSY,
                                          "convert": [(85.5e-9, 105.5e-9), (1085.5e-9, 1105.5e-9)],
-                                         "sel2": [(195.5e-9, 285.5e-9)]})
+                                         "sel2": [(195.5e-9, 285.5e-9)] + PAIR_SEL2, "sel3": PAIR_SEL3})
     timing = datasheet.read_timing(tmp_path)
     assert timing.zero == pytest.approx(95e-9, abs=0.1e-9)
     assert timing.period == pytest.approx(10e-9, abs=0.01e-9)
@@ -113,6 +113,36 @@ def test_timing_edges_count_from_the_clock_edge_that_samples_convert(tmp_path):
     assert [float(x) for x in rows["convert"]] == pytest.approx([-9.5, 10.5], abs=0.06)
     assert [float(x) for x in rows["sel2"]] == pytest.approx([100.5, 190.5], abs=0.06)
     assert rows["trk"] == ["stays", "stays"]
+
+
+# a last frame of channels 2 and 3 from 1795 ns, one slot each
+PAIR_BUSY = [(1795.5e-9, 1985.5e-9)]
+PAIR_SEL2 = [(1795.5e-9, 1885.5e-9)]
+PAIR_SEL3 = [(1895.5e-9, 1985.5e-9)]
+
+
+def test_two_channel_frame_counts_from_its_own_convert(tmp_path):
+    folder = tmp_path / "samux4" / "spec" / "seq_tb" / "tt"
+    folder.mkdir(parents=True)
+    write_timing(folder / "timing.dat", {"busy": [(95.5e-9, 485.5e-9), (1095.5e-9, 1485.5e-9)] + PAIR_BUSY,
+                                         "sel2": PAIR_SEL2, "sel3": PAIR_SEL3})
+    timing = datasheet.read_timing(tmp_path)
+    assert timing.pair == pytest.approx(1795e-9, abs=0.1e-9)
+    lines = datasheet.timing_lines(timing, timing.pair, datasheet.PAIR_CYCLES)
+    rows = {cells(line)[0]: cells(line)[1:] for line in lines[2:]}
+    # one sample of the 0.1 ns grid either way, which rounding moves at this time
+    assert [float(x) for x in rows["sel2"]] == pytest.approx([0.5, 90.5], abs=0.11)
+    assert [float(x) for x in rows["sel3"]] == pytest.approx([100.5, 190.5], abs=0.11)
+    assert rows["sel1"] == ["stays", "stays"]
+
+
+def test_last_frame_reading_other_channels_fails(tmp_path):
+    folder = tmp_path / "samux4" / "spec" / "seq_tb" / "tt"
+    folder.mkdir(parents=True)
+    write_timing(folder / "timing.dat", {"busy": [(95.5e-9, 485.5e-9), (1095.5e-9, 1485.5e-9)] + PAIR_BUSY,
+                                         "sel1": PAIR_SEL2, "sel3": PAIR_SEL3})
+    with pytest.raises(DatasheetError, match="sel1, sel3, not sel2 and sel3"):
+        datasheet.read_timing(tmp_path)
 
 
 def test_timing_without_a_second_frame_fails(tmp_path):

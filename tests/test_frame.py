@@ -12,9 +12,9 @@ ALTERNATING = [0.5, -0.5, 0.5, -0.5]
 DISTINCT = [-0.25, -0.5, 0.25, 0.5]
 
 
-def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, current=1e-3, busy_pulses=7,
-              extension=400e-9):
-    """Seven frames as the bench runs them, with chosen errors in the reads."""
+def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, current=1e-3, busy_pulses=4,
+              extension=400e-9, ready_low_frame=None):
+    """The bench's four frames, with chosen errors in the reads."""
     starts, extended = [], {}
     t = 200e-9
     for f in range(frame.FRAMES):
@@ -22,13 +22,14 @@ def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, cur
         t += 1e-6
         for channel, index in frame.EXTENDED.items():
             if index == f:
-                extended[f] = channel
+                extended.setdefault(f, set()).add(channel)
                 t += extension
     stop = t + 100e-9
     time = np.arange(0, stop, STEP)
     table = {"time": time, "vsupply": np.full_like(time, VDD), "isupply": np.full_like(time, current)}
     table["busy"] = np.zeros_like(time)
     table["overrun"] = np.zeros_like(time)
+    table["ready"] = np.full_like(time, VDD)
     for k in range(4):
         table[f"en{k + 1}"] = np.zeros_like(time)
         table[f"vin{k + 1}"] = np.where(time < starts[1] - 300e-9, DISTINCT[k], ALTERNATING[k])
@@ -36,17 +37,19 @@ def synthetic(settling_uv=(0, 0, 0, 0), static_mv=(0, 0, 0, 0), kick_mv=0.0, cur
     table["outp"] = differential
 
     for f, start in enumerate(starts):
-        end = start + 400e-9 + (extension if f in extended else 0)
+        end = start + 400e-9 + extension * len(extended.get(f, ()))
         if f < busy_pulses:
             table["busy"][(time >= start) & (time < end)] = VDD
+        if f == ready_low_frame:
+            table["ready"][(time >= start - 50e-9) & (time < end)] = 0.0
         values = DISTINCT if f == frame.DISTINCT else ALTERNATING
         shift = 0.0
         for k in range(4):
             rise = start + 5e-9 + 100e-9 * k + shift
             fall = start + 90e-9 + 100e-9 * k + shift
-            if extended.get(f) == k + 1:
+            if k + 1 in extended.get(f, ()):
                 fall += extension
-                shift = extension
+                shift += extension
             table[f"en{k + 1}"][(time >= rise) & (time < fall)] = VDD
 
             # load moves to the channel's value, with the chosen errors
@@ -124,7 +127,13 @@ def test_overrun_fails_the_bench():
 
 def test_missing_busy_pulse_fails_the_bench():
     with pytest.raises(frame.FrameError, match="busy"):
-        frame.analyse(synthetic(busy_pulses=6))
+        frame.analyse(synthetic(busy_pulses=3))
+
+
+@pytest.mark.parametrize("low_frame", [0, 3])
+def test_frame_started_before_ready_fails_the_bench(low_frame):
+    with pytest.raises(frame.FrameError, match="ready low"):
+        frame.analyse(synthetic(ready_low_frame=low_frame))
 
 
 def test_judged_slot_must_open_from_the_opposite_full_scale():

@@ -34,6 +34,7 @@ def synthetic(errors_mv=None, pins_beyond=0.7, busy_pulses=overrange.FRAMES):
         "supply": np.full_like(time, VDD),
         "busy": np.zeros_like(time),
         "overrun": np.zeros_like(time),
+        "ready": np.full_like(time, VDD),
         "pin2p": np.full_like(time, 0.675),
         "pin2n": np.full_like(time, 0.925),
     }

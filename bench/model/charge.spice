@@ -3,13 +3,20 @@
 
 .param k_slot=14 level=0
 .param hold=60n slot=90n edge=0.2n
+* The design's boost group, k1 - k2 units. The include is found through
+* ngspice's sourcepath, which signoff sets to the project's root.
+.include spice/bank_ratios.inc
+.param boost_units={k1 - k2}
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 0.8
 Rcm vcm_src vcm 50
 Ccm vcm 0 2p
 
+* Bank at k_slot on output 1, which is read first and takes its own group
+* and the boost together, as in the product. Every channel is on.
 Iref vdd iref {iref}
-xbank iref ibias_dut ibias_unused2 ibias_unused3 ibias_unused4 vdd 0 bias_bank k1={k_slot}
+xbank iref ibias_dut ibias_unused2 ibias_unused3 ibias_unused4 vdd vdd vdd vdd vdd 0 0 0 vdd 0 bias_bank
++ k1={k_slot} k2={k_slot - boost_units}
 Rdummy2 ibias_unused2 vdd 1k
 Rdummy3 ibias_unused3 vdd 1k
 Rdummy4 ibias_unused4 vdd 1k

@@ -4,15 +4,22 @@
 .param k_slot=7 extend=0
 .param hold=50n slot=90n edge=0.2n
 .param open2={hold + 100n} open3={hold + 200n} open4={hold + 300n}
+* The design's boost group, k1 - k2 units. The include is found through
+* ngspice's sourcepath, which signoff sets to the project's root.
+.include spice/bank_ratios.inc
+.param boost_units={k1 - k2}
 Vdd vdd 0 {vdd}
 Vcm vcm_src 0 0.8
 Rcm vcm_src vcm 50
 Ccm vcm 0 2p
 
-* bank at k_slot: channel 4, and channel 3 that loads the converter before it
-* through the slots of channels 2 and 3
+* Bank at k_slot from the own groups: channel 4, and channel 3 that loads the
+* converter before it through the slots of channels 2 and 3. Every first is
+* low, so the boost group is left off, and it keeps the design's size because
+* a group of no units is not a device.
 Iref vdd iref {iref}
-xbank iref ibias_unused1 ibias_unused2 ibias_load ibias_dut vdd 0 bias_bank k2={k_slot}
+xbank iref ibias_unused1 ibias_unused2 ibias_load ibias_dut vdd vdd vdd vdd 0 0 0 0 vdd 0 bias_bank
++ k1={k_slot + boost_units} k2={k_slot}
 Rdummy1 ibias_unused1 vdd 1k
 Rdummy2 ibias_unused2 vdd 1k
 

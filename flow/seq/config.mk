@@ -19,8 +19,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# About 1,000 um2 of cells after repair, so the core is about 53 um wide,
-# which still takes two of the grid's met4 and met5 straps.
+# About 2,700 um2 of cells out of synthesis (3,200 um2 after repair), so the
+# core is about 94 um wide.
 export CORE_UTILIZATION = 30
 
 # hold repair

@@ -12,11 +12,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # loads
-# trk and sel[3:0] drive phase_gen, whose input capacitance is measured from
-# its transistors on every run (SEQ_LOADS_SDC). busy and overrun go to the
+# trk and sel[3:0] drive phase_gen, and on[3:0] and first[3:0] the bias
+# bank's switch gates. Their input capacitance is measured from the
+# transistors on every run (SEQ_LOADS_SDC). busy, overrun and ready go to the
 # converter's digital side, taken as 10 fF of gate and wire.
 source $::env(SEQ_LOADS_SDC)
-set_load 0.010 [get_ports {busy overrun}]
+set_load 0.010 [get_ports {busy overrun ready}]
 
 # inputs come from a neighbour's small buffer
 set inputs [all_inputs -no_clocks]

@@ -1,9 +1,10 @@
-* seq_flow loads: input capacitance of phase_gen's trk and sel1 to sel4
+* seq_flow loads: input charge of phase_gen's trk and sel1 to sel4 and of the bias bank's on and first switches
 .include header.spice
 .include netlist.spice
 
 Vdd vdd 0 {vdd}
 
+* phase_gen
 * Each input makes one fall and one rise in windows of its own. trk falls
 * first, so that sel switches in hold, where p2 passes it to the enables.
 * 0.2 ns edges, about what a sky130hd buffer gives into a few fF
@@ -32,10 +33,34 @@ Cen3b en3b 0 0.1p
 Cen4 en4 0 0.1p
 Cen4b en4b 0 0.1p
 
+* bias bank
+* Channel k has 80 ns from 210 + 80 (k - 1) ns: on rises, first rises and
+* falls, and on falls, 20 ns apart, so that first switches with its series
+* on switch closed, as seq drives it.
+Von1 on1 0 pwl(0 0 211n 0 211.2n {vdd} 271n {vdd} 271.2n 0)
+Vfirst1 first1 0 pwl(0 0 231n 0 231.2n {vdd} 251n {vdd} 251.2n 0)
+Von2 on2 0 pwl(0 0 291n 0 291.2n {vdd} 351n {vdd} 351.2n 0)
+Vfirst2 first2 0 pwl(0 0 311n 0 311.2n {vdd} 331n {vdd} 331.2n 0)
+Von3 on3 0 pwl(0 0 371n 0 371.2n {vdd} 431n {vdd} 431.2n 0)
+Vfirst3 first3 0 pwl(0 0 391n 0 391.2n {vdd} 411n {vdd} 411.2n 0)
+Von4 on4 0 pwl(0 0 451n 0 451.2n {vdd} 511n {vdd} 511.2n 0)
+Vfirst4 first4 0 pwl(0 0 471n 0 471.2n {vdd} 491n {vdd} 491.2n 0)
+
+* The ratios are the subcircuit's own defaults, which a test holds equal to
+* spice/bank_ratios.inc, so that a drawn bank without parameters fits too.
+* The outputs are held at about the level of the OTAs' bias inputs at tt.
+Iref vdd iref {iref}
+xbank iref ibias1 ibias2 ibias3 ibias4 on1 on2 on3 on4 first1 first2 first3 first4 vdd 0 bias_bank
+Vbias1 ibias1 0 0.9
+Vbias2 ibias2 0 0.9
+Vbias3 ibias3 0 0.9
+Vbias4 ibias4 0 0.9
+
 .control
 set num_threads=1
 save vdd i(vtrk) i(vsel1) i(vsel2) i(vsel3) i(vsel4)
-tran 0.1n 210n
+save i(von1) i(von2) i(von3) i(von4) i(vfirst1) i(vfirst2) i(vfirst3) i(vfirst4)
+tran 0.1n 530n
 
 * charge drawn through each input over its edges, 20 ns a window
 * A failed measure keeps the value of 1 C and fails the check below.
@@ -99,6 +124,40 @@ echo load_sel1_ff = $&load_sel1_ff
 echo load_sel2_ff = $&load_sel2_ff
 echo load_sel3_ff = $&load_sel3_ff
 echo load_sel4_ff = $&load_sel4_ff
+
+* bank switches, the same way, one channel at a time
+foreach channel 1 2 3 4
+  let start = 210e-9 + 80e-9 * ($channel - 1)
+  let on_rise_end = start + 20e-9
+  let first_rise_end = start + 40e-9
+  let first_fall_end = start + 60e-9
+  let on_fall_end = start + 80e-9
+  let q_on_rise = 1
+  let q_first_rise = 1
+  let q_first_fall = 1
+  let q_on_fall = 1
+  meas tran q_on_rise integ i(von$channel) from=$&start to=$&on_rise_end
+  meas tran q_first_rise integ i(vfirst$channel) from=$&on_rise_end to=$&first_rise_end
+  meas tran q_first_fall integ i(vfirst$channel) from=$&first_rise_end to=$&first_fall_end
+  meas tran q_on_fall integ i(von$channel) from=$&first_fall_end to=$&on_fall_end
+  let charges = vector(4)
+  let charges[0] = q_on_rise
+  let charges[1] = q_first_rise
+  let charges[2] = q_first_fall
+  let charges[3] = q_on_fall
+  if vecmax(abs(charges)) > 1e-12
+    echo loads: a charge of channel $channel was not measured
+    quit 1
+  end
+  let pair[0] = abs(q_on_rise)
+  let pair[1] = abs(q_on_fall)
+  let load_on_ff = vecmax(pair) / swing * 1e15
+  let pair[0] = abs(q_first_rise)
+  let pair[1] = abs(q_first_fall)
+  let load_first_ff = vecmax(pair) / swing * 1e15
+  echo load_on{$channel}_ff = $&load_on_ff
+  echo load_first{$channel}_ff = $&load_first_ff
+end
 quit 0
 .endc
 .end

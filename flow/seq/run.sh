@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# seq through the stock OpenROAD flow on sky130hd, loaded by phase_gen
+# seq through the stock OpenROAD flow on sky130hd, loaded by phase_gen and the bias bank
 set -euo pipefail
 
 fail() {
@@ -28,7 +28,7 @@ TMPDIR=$(env -u TMPDIR mktemp -d -t seq.XXXXXX)
 export TMPDIR
 trap 'rm -rf "$TMPDIR"' EXIT
 
-# phase_gen's input capacitance
+# input capacitance of phase_gen and of the bank's switches
 cp "$here/loads.spice" "$work/loads/"
 ln -s "$(realpath "$SIGNOFF_HEADER")" "$work/loads/header.spice"
 ln -s "$(realpath "$SIGNOFF_NETLIST")" "$work/loads/netlist.spice"
@@ -41,12 +41,13 @@ grep -q "Compatibility modes selected: hs a" "$work/loads/ngspice.log" \
     || fail "ngspice ran without ngbehavior=hsa, see $work/loads/ngspice.log"
 
 : > "$work/loads.sdc"
-pins=(trk sel1 sel2 sel3 sel4)
-ports=(trk "sel[0]" "sel[1]" "sel[2]" "sel[3]")
+pins=(trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4)
+ports=(trk "sel[0]" "sel[1]" "sel[2]" "sel[3]" "on[0]" "on[1]" "on[2]" "on[3]"
+       "first[0]" "first[1]" "first[2]" "first[3]")
 for index in "${!pins[@]}"; do
     pin=${pins[$index]}
     load=$(sed -n "s/^load_${pin}_ff = \([-+0-9.eE]*\)$/\1/p" "$work/loads/ngspice.log")
-    awk -v x="$load" 'BEGIN { exit !(x + 0 > 0 && x + 0 < 100) }' \
+    awk -v x="$load" 'BEGIN { exit !(x + 0 > 0 && x + 0 < 1000) }' \
         || fail "no plausible load for $pin in $work/loads/ngspice.log"
     echo "load_${pin}_ff = $load"
     awk -v x="$load" -v port="${ports[$index]}" \
