@@ -6,7 +6,7 @@ bench/seq_tb.sh wrote the absolute path of its compiled co-simulation into the d
 
 ## Fix
 
-The script now gives d_cosim the name seq_cosim.vvp, relative to the run folder where ngspice runs. The co-simulation top writes a file named cosim_started when vvp starts, and the script stops ngspice and fails with a plain message when that file has not appeared within 60 s, or when ngspice ends without it. The whole run is limited to 300 s (it takes about 28 s of a core). The frame, overrange and phases benches name their vvp through $ROOT, which signoff replaces with a lowercase copy in the run folder (cosim1601 in the phases run), so they are not affected.
+The script now gives d_cosim the name seq_cosim.vvp, relative to the run folder where ngspice runs. The co-simulation top writes a file named cosim_started when vvp starts, and the script stops ngspice and fails with a plain message when that file has not appeared within 60 s, or when ngspice ends without it. The whole run is limited to 300 s. It took about 28 s of a core then, and about 65 s once the co-simulation gained the frame of channels 2 and 3 behind the 250-cycle power-up (seq_tb, tt, at 6c96093). The frame, overrange and phases benches name their vvp through $ROOT, which signoff replaces with a lowercase copy in the run folder (cosim1601 in the phases run), so they are not affected.
 
 ## Result
 
