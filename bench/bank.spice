@@ -74,6 +74,11 @@ Vm4 out o4 0
 * percent. Gear integration damps it.
 .option method=gear
 
+* In standby every switch is open, and at ss_cold the operating point before
+* the wake-up converged only through ngspice's transient fallback. A 1 TOhm
+* shunt on every node, far below any junction's leakage, gives it a path.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(out) v(k1) v(k2) v(vdd) v(iref) v(first1) v(first2) v(first3) v(first4)

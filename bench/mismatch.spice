@@ -43,25 +43,22 @@ xphase trk sel1 sel2 sel3 sel4 p1p p1pb p1 p1b p2 p2b
 xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* Four holds a microsecond apart, as the sequencer times them: a priming
-* frame, the judged frame, then channel 1's and channel 4's slots each
-* extended by 400 ns. Channel 1's slot opens on a load left at -FS by
-* channel 4, and channel 4's on +FS from channel 1.
+* Three holds a microsecond apart, as the sequencer times them: a priming
+* frame, the judged frame, then a reference frame with both slots extended by
+* 400 ns. Channel 1's slot opens on a load left at -FS by channel 4, and
+* channel 4's on +FS from channel 1.
 Vtrk trk_src 0 PWL(0 {vdd}
 + 0.2u {vdd} 0.2002u 0 0.6u 0 0.6002u {vdd}
 + 1.2u {vdd} 1.2002u 0 1.6u 0 1.6002u {vdd}
-+ 2.2u {vdd} 2.2002u 0 3.0u 0 3.0002u {vdd}
-+ 3.6u {vdd} 3.6002u 0 4.4u 0 4.4002u {vdd})
++ 2.2u {vdd} 2.2002u 0 3.4u 0 3.4002u {vdd})
 Vsel1 sel1_src 0 PWL(0 0
 + 0.2u 0 0.2002u {vdd} 0.29u {vdd} 0.2902u 0
 + 1.2u 0 1.2002u {vdd} 1.29u {vdd} 1.2902u 0
-+ 2.2u 0 2.2002u {vdd} 2.69u {vdd} 2.6902u 0
-+ 3.6u 0 3.6002u {vdd} 3.69u {vdd} 3.6902u 0)
++ 2.2u 0 2.2002u {vdd} 2.69u {vdd} 2.6902u 0)
 Vsel4 sel4_src 0 PWL(0 0
 + 0.5u 0 0.5002u {vdd} 0.59u {vdd} 0.5902u 0
 + 1.5u 0 1.5002u {vdd} 1.59u {vdd} 1.5902u 0
-+ 2.9u 0 2.9002u {vdd} 2.99u {vdd} 2.9902u 0
-+ 3.9u 0 3.9002u {vdd} 4.39u {vdd} 4.3902u 0)
++ 2.9u 0 2.9002u {vdd} 3.39u {vdd} 3.3902u 0)
 Rtrk trk_src trk 200
 Rsel1 sel1_src sel1 200
 Rsel4 sel4_src sel4 200
@@ -75,7 +72,7 @@ Rsel3 sel0 sel3 200
 .control
 set num_threads=1
 save v(outp) v(outn) v(en1) v(en4) v(vdd) i(vbank1) i(vbank4) i(vref) v(ratio1) v(ratio4)
-tran 0.2n 4.45u 0 1n
+tran 0.2n 3.45u 0 1n
 let vd = v(outp) - v(outn)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
@@ -83,7 +80,7 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran fall1_judged when v(en1)=$&half fall=2
 meas tran fall1_extended when v(en1)=$&half fall=3
 meas tran fall4_judged when v(en4)=$&half fall=2
-meas tran fall4_extended when v(en4)=$&half fall=4
+meas tran fall4_extended when v(en4)=$&half fall=3
 let at1 = fall1_judged + 2n
 let at1x = fall1_extended + 2n
 let at4 = fall4_judged + 2n
@@ -103,12 +100,12 @@ echo offset_ch1_mv = $&offset_ch1_mv
 echo offset_ch4_mv = $&offset_ch4_mv
 
 * Bank ratios against the current that enters the iref pin, for the taper's
-* mismatch room, taken in track between the two extended frames
-meas tran bank1 avg i(vbank1) from=3.05u to=3.55u
-meas tran bank4 avg i(vbank4) from=3.05u to=3.55u
-meas tran reference avg i(vref) from=3.05u to=3.55u
-meas tran ratio1 find v(ratio1) at=3.2u
-meas tran ratio4 find v(ratio4) at=3.2u
+* mismatch room, taken in track before the reference frame
+meas tran bank1 avg i(vbank1) from=1.65u to=2.15u
+meas tran bank4 avg i(vbank4) from=1.65u to=2.15u
+meas tran reference avg i(vref) from=1.65u to=2.15u
+meas tran ratio1 find v(ratio1) at=1.9u
+meas tran ratio4 find v(ratio4) at=1.9u
 let bank_err_ch1_pct = 100 * (bank1 / (ratio1 * reference) - 1)
 let bank_err_ch4_pct = 100 * (bank4 / (ratio4 * reference) - 1)
 echo bank_err_ch1_pct = $&bank_err_ch1_pct

@@ -111,7 +111,9 @@ foreach target 1000 -100 0 100
   foreach level $levels
     alterparam level = $level
     reset
-    tran 0.1n 170n
+    * A 0.5 ns largest step halves the run time, and moved the charge at tt
+    * by 4 uV against the print step's 0.1 ns.
+    tran 0.1n 170n 0 0.5n
     let edge = -1
     let edge_b = -1
     let half_supply = v(vdd)[0] / 2

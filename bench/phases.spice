@@ -3,8 +3,12 @@
 
 Vdd vdd 0 {vdd}
 
-* seq: frame 0 holds from clock edge 102, at about 1.015 us
-xsequencer vdd trk sel1 sel2 sel3 sel4 busy overrun convert sequencer reset_edge=2
+* seq: frame 0 holds from clock edge 256, two edges after ready rises, at
+* 2.555 us
+.model sequencer_driver d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/seq/frame_driver.vvp" "+reset_edge=2"]
+xsequencer vdd trk sel1 sel2 sel3 sel4 on1 on2 on3 on4 first1 first2 first3 first4
++ ready busy overrun convert sequencer
 
 xdut trk sel1 sel2 sel3 sel4 p1p p1pb p1 p1b p2 p2b
 + en1 en1b en2 en2b en3 en3b en4 en4b vdd 0 phase_gen
@@ -31,7 +35,7 @@ save vdd p1p p1 p2 en1 en1b en2 en2b en3 en3b en4 en4b
 
 * Keep the print step at 0.1 ns or more, because much smaller steps made
 * the co-simulated run abort with a timestep too small.
-tran 0.1n 1.46u
+tran 0.1n 3.0u
 
 * crossings at half the supply, first hold
 let half = v(vdd)[0] / 2
@@ -40,11 +44,11 @@ let t_p1_fall = -1
 let t_p2_rise = -1
 let t_p2_fall = -1
 let t_p1_rise = -1
-meas tran t_p1p_fall when v(p1p)=$&half fall=1 td=500n
-meas tran t_p1_fall when v(p1)=$&half fall=1 td=500n
-meas tran t_p2_rise when v(p2)=$&half rise=1 td=500n
-meas tran t_p2_fall when v(p2)=$&half fall=1 td=500n
-meas tran t_p1_rise when v(p1)=$&half rise=1 td=500n
+meas tran t_p1p_fall when v(p1p)=$&half fall=1 td=2u
+meas tran t_p1_fall when v(p1)=$&half fall=1 td=2u
+meas tran t_p2_rise when v(p2)=$&half rise=1 td=2u
+meas tran t_p2_fall when v(p2)=$&half fall=1 td=2u
+meas tran t_p1_rise when v(p1)=$&half rise=1 td=2u
 
 * A branch counts as closed from the first of en rising and enb falling
 * until the last of en falling and enb rising.
@@ -62,20 +66,20 @@ let t_en3_fall = -1
 let t_en3b_rise = -1
 let t_en4_rise = -1
 let t_en4b_fall = -1
-meas tran t_en1_rise when v(en1)=$&half rise=1 td=500n
-meas tran t_en1b_fall when v(en1b)=$&half fall=1 td=500n
-meas tran t_en1_fall when v(en1)=$&half fall=1 td=500n
-meas tran t_en1b_rise when v(en1b)=$&half rise=1 td=500n
-meas tran t_en2_rise when v(en2)=$&half rise=1 td=500n
-meas tran t_en2b_fall when v(en2b)=$&half fall=1 td=500n
-meas tran t_en2_fall when v(en2)=$&half fall=1 td=500n
-meas tran t_en2b_rise when v(en2b)=$&half rise=1 td=500n
-meas tran t_en3_rise when v(en3)=$&half rise=1 td=500n
-meas tran t_en3b_fall when v(en3b)=$&half fall=1 td=500n
-meas tran t_en3_fall when v(en3)=$&half fall=1 td=500n
-meas tran t_en3b_rise when v(en3b)=$&half rise=1 td=500n
-meas tran t_en4_rise when v(en4)=$&half rise=1 td=500n
-meas tran t_en4b_fall when v(en4b)=$&half fall=1 td=500n
+meas tran t_en1_rise when v(en1)=$&half rise=1 td=2u
+meas tran t_en1b_fall when v(en1b)=$&half fall=1 td=2u
+meas tran t_en1_fall when v(en1)=$&half fall=1 td=2u
+meas tran t_en1b_rise when v(en1b)=$&half rise=1 td=2u
+meas tran t_en2_rise when v(en2)=$&half rise=1 td=2u
+meas tran t_en2b_fall when v(en2b)=$&half fall=1 td=2u
+meas tran t_en2_fall when v(en2)=$&half fall=1 td=2u
+meas tran t_en2b_rise when v(en2b)=$&half rise=1 td=2u
+meas tran t_en3_rise when v(en3)=$&half rise=1 td=2u
+meas tran t_en3b_fall when v(en3b)=$&half fall=1 td=2u
+meas tran t_en3_fall when v(en3)=$&half fall=1 td=2u
+meas tran t_en3b_rise when v(en3b)=$&half rise=1 td=2u
+meas tran t_en4_rise when v(en4)=$&half rise=1 td=2u
+meas tran t_en4b_fall when v(en4b)=$&half fall=1 td=2u
 
 let phases = vector(5)
 let phases[0] = t_p1p_fall

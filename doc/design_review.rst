@@ -383,3 +383,92 @@ configurations). R29 is open and names the later work that covers it.
        accuracy`` at ``3630a8f`` moved every settling figure by 0.11 uV
        or less (doc/crossings.rst). doc/datasheet.md, generated from the
        release run.
+   * - R32
+     - The reference branch and the two cascode-bias branches each carry
+       iref, so standby draws at least 54 uW at tt and 68 uW at ff_hot
+       against a 50 uW row.
+     - serious
+     - The cascode-bias branches shrank to a quarter unit (M5 6/2 um, MP1
+       and MP2 2/1 um, MB 2.5/14 um), so the bank draws about 1.5 iref in
+       standby with every switch open.
+     - Project row standby_power: @STANDBY@ uW against 50 uW.
+   * - R33
+     - A set of 0000 latched at a convert leaves the macro in standby for
+       good, and a set written during standby runs only from the next
+       accepted convert, so the first frame after wake-up reads the wrong
+       slots.
+     - serious
+     - seq takes standby and the channel set at every idle edge, and ready
+       falls for 100 cycles after any change of on or first and is low for
+       250 cycles out of reset. The modes bench writes channels = 0110
+       during standby after a four-channel frame and converts at the first
+       ready edge.
+     - seq_tb cases for 0000 followed by a new set, a set written during
+       standby and a channel added one cycle before a convert, with every
+       non-empty set once: @SEQTB@. Project rows wake_settling_ch2,
+       wake_settling_ch3 and wake_function at ss_hot and ff_hot:
+       @WAKE@.
+   * - R34
+     - Standby and a convert on the same idle edge would both be taken, and
+       the bias would collapse during channel 1's flip.
+     - serious
+     - An accepted convert wins, and standby and a new set are taken at the
+       first idle edge after the frame.
+     - seq_tb cases for standby and a convert on the same edge and for
+       standby raised in mid-frame (@SEQTB_SHORT@).
+   * - R35
+     - A modes transient of about 8 us at every corner would take CI's CPU
+       time from 74 to about 135 minutes.
+     - moderate
+     - The modes bench runs at ss_hot and ff_hot only, with the reason in
+       its rows. Standby power comes from a 1.5 us transient at every
+       corner, and the modes bench keeps one reference frame with both
+       slots extended.
+     - The timed clean-clone CI run (R38).
+   * - R36
+     - The gate line carries about 17 pF of unit gates, and switching the
+       units' gates would put about 12 pC back on it at every wake-up, more
+       than iref can recharge within 1 us.
+     - serious
+     - The gate line is never switched. Each group reaches its output
+       through an NMOS switch at its cascode drain, sized for at most 10 mV
+       at channel 1's current at ss_cold. The line still moves @GATEMOVE@
+       at a four-channel wake-up, several times the 15 to 20 mV planned,
+       because the cascode drains parked at 0 V kick it. Every output is
+       back within 1% after @WAKEUS@, inside ready's 1 us (design note
+       bank-switched-groups).
+     - bank_ratio with the switches, worst of output 1 boosted and output 3
+       boosted: @BANKRATIO@ against 1%. Rows wake_settling_ch2 and
+       wake_settling_ch3 (R33).
+   * - R37
+     - A boost group on every output puts about 23 pF on the gate line,
+       which iref takes about 1.8 us to charge, while ready would rise 1 us
+       after reset and the ramp benches convert at edge 100.
+     - serious
+     - One shared boost group reaches the first channel through four
+       switch paths, so the line keeps 42 units. ready stays low for 250
+       cycles after reset, and every bench that starts from a supply ramp
+       converts after ready (frame, overrange, startup and modes fail if a
+       frame starts with ready low or overrun rises).
+     - The bank starts in @START@ from a 200 ns ramp (bank bench). Row
+       startup, read where channel 1's slot ends in the first hold after
+       ready rises: @STARTUP@ against 20 mV. A seq_tb case for a convert
+       inside the power-up count.
+   * - R38
+     - samux4's runs add up to 108 minutes of a core and CI held to two
+       cores took 63 of its 120 minutes, before the modes add theirs.
+     - serious
+     - The frame bench keeps one reference frame with every slot extended.
+       The co-simulation's clock now runs inside Icarus, which removed four
+       breakpoints a period and took the frame bench at tt from 546 s to
+       about 130 s (design note cosim-clock-inside). The mismatch bench
+       starts from its operating point.
+     - The clean-clone CI run: @CI@.
+   * - R39
+     - pad_overrange cannot be met, because the supply alone is 1.98 V at
+       ff_hot, and an unmet row blocks a release.
+     - moderate
+     - The row keeps its limit and its best figure, and carries its three
+       recorded attempts as out_of_reach.
+     - ``signoff run --release`` at @RUN@ passed its bars on both
+       configurations, with samux4 OPEN on pad_overrange alone.

@@ -2,14 +2,17 @@
 
 samux4 is a four-channel sampled analog multiplexer in SKY130. It sits in front of the shared 12-bit converter of an X-ray flat-panel readout ASIC. Four flip-around sample-and-hold amplifiers (SHAs) sample their differential inputs together on a convert pulse, and a transmission-gate mux then hands each held value to the converter's 1 pF-a-side sampling capacitors in its own 90 ns slot, one frame every microsecond. Each read must settle within 250 uV, about one LSB on a 1 V peak-to-peak differential full scale, down to a 1.62 V supply.
 
-The SHAs are biased by tapering. Channel 1 has to flip around and drive the converter load within its first slot, while channels 2 to 4 have already flipped before their slots open and only restore their output after the load is connected. The bias bank therefore gives channel 1 a mirror ratio of k1 = 14 and channels 2 to 4 a ratio of k2 = 9 of the reference current iref. These are the smallest ratios that the error model allows at the slowest corner (ss, 85 C, 1.62 V, with iref 15% low), plus one unit of room for the bank's own mismatch. An added output capacitance Co on each SHA holds channels 2 to 4 near their value when the load connects, which is what makes the lower ratio enough. The idea follows the bias-tapered SHA bank of Grace, Walder and von der Lippe, "Multiplexed Oversampling Digitizer in 65 nm CMOS for Column-Parallel CCD Readout" (Lawrence Berkeley National Laboratory, 2011), Section III.
+The SHAs are biased by tapering. Channel 1 has to flip around and drive the converter load within its first slot, while channels 2 to 4 have already flipped before their slots open and only restore their output after the load is connected. The bias bank therefore gives channel 1 a mirror ratio of k1 = 14 and channels 2 to 4 a ratio of k2 = 9 of the reference current iref. These are the smallest ratios that the error model allows at the slowest corner (ss, 85 C, 1.62 V, with iref 15% low), plus one unit of room for the bank's own mismatch. An added output capacitance Co on each SHA holds channels 2 to 4 near their value when the load connects, which is what makes the lower ratio enough. The macro also has a standby mode and reads any set of channels. The lowest enabled channel is read first and takes the boost (k1 in all), and the others keep k2. The idea follows the bias-tapered SHA bank of Grace, Walder and von der Lippe, "Multiplexed Oversampling Digitizer in 65 nm CMOS for Column-Parallel CCD Readout" (Lawrence Berkeley National Laboratory, 2011), Section III.
 
 ```
  in1p/n ─ pad ─┐                                     ┌──────── outp/outn ─> converter (1 pF a side)
  in2p/n ─ pad ─┤  sha x4 (Cs 3 pF a side, Co 2 pF,   │
  in3p/n ─ pad ─┤  folded-cascode OTA, SC CMFB) ──────┴─ outmux (4 transmission-gate pairs)
  in4p/n ─ pad ─┘        ▲ ibias1..4      ▲ p1p p1 p2                 ▲ en1..4
-              iref ─> bias_bank (k1, k2, k2, k2)   phase_gen <── trk, sel1..4 <── seq <── clk, convert, rst_n
+   iref ─> bias_bank (k2 groups, one boost)   phase_gen <── trk, sel1..4 ──┐
+                 ▲ on1..4, first1..4 ──────────────────────────────────── seq <── clk, rst_n, convert,
+                                                                           │      standby, channels
+                                                                           └──> ready, busy, overrun
 ```
 
 One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its flat extracted netlist. The other blocks are schematics. The generated datasheet, doc/datasheet.md, has the ports, the operating range and absolute maximum ratings, every result with its conditions, range over the corners and source, the timing of a frame, the model with its budget split, and the plots.
@@ -132,11 +135,11 @@ Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`)
 | ota | xschem/ota.sch | fully differential folded cascode, LVT input pair, PMOS cascodes of 120/1.5 um for gain hot at the low supply, NMOS cascodes of 40/0.5 um and sinks of 20/2 um for headroom at channel 1's current, sinks at low gm/Id for noise, local bias from its ibias current |
 | cmfb | xschem/cmfb.sch | switched-capacitor CMFB, sense caps precharged to the nominal sink bias in track |
 | sha | xschem/sha.sch | flip-around SHA with bottom-plate sampling, Cs of four 0.75 pF units a side, Co of two 0.98 pF halves with swapped plates, LVT switches, each input switch a T (two transmission gates in series, the midpoint shunted to vss in hold) |
-| bias_bank | xschem/bias_bank.sch | wide-swing cascoded NMOS mirror of 24/2 um units with 24/0.5 um cascodes, outputs k1 = 14 and three of k2 = 9 (spice/bank_ratios.inc, which the top and the benches include) |
+| bias_bank | xschem/bias_bank.sch | wide-swing cascoded NMOS mirror of 24/2 um units with 24/0.5 um cascodes, a group of k2 = 9 units for each output behind an NMOS switch (on k) at its cascode drain, and one shared boost group of k1 - k2 = 5 units that reaches the first channel read through two switches in series (on k and first k), so k1 = 14 for that channel (spice/bank_ratios.inc, which the top and the benches include). The gate line is never switched, and the cascode-bias branches are a quarter unit, so standby draws about 1.5 iref |
 | outmux | xschem/outmux.sch | four LVT transmission-gate pairs with load-side dummies (NMOS half size, PMOS 0.46 of the main device) |
 | phase_gen | xschem/phase_gen.sch | non-overlapping p1p, p1, p2 and the slot enables `sel_k AND p2` |
 | samux4 | spice/samux4.spice | the top, with estimated wire loads on the long nets |
-| seq | rtl/seq.sv | slot sequencer (SystemVerilog), co-simulated in the frame bench through d_cosim and Icarus, and taken through the stock OpenROAD flow (flow/seq) |
+| seq | rtl/seq.sv | slot sequencer with standby and the channel set (SystemVerilog), co-simulated in the whole-circuit benches through d_cosim and Icarus, and taken through the stock OpenROAD flow (flow/seq) |
 | model | samux4/model.py | error and noise model: each slot's settling from the OTA's measured transfer curve, fold pole and the extracted slice, split into slewing, linear settling, kickback and droop, with static errors, INL and noise |
 
 | samux4 port | direction | meaning |
@@ -147,9 +150,21 @@ Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`)
 | iref | analog in | bias reference current into the pin, 10 uA nominal, 8.5 to 11.5 uA over the corners |
 | trk | digital in | high in track, low in hold |
 | sel1 ... sel4 | digital in | mux slot enables, at most one high |
+| on1 ... on4 | digital in | bias of channel k on, its k2 units of the bank |
+| first1 ... first4 | digital in | with on k, channel k also takes the bank's boost group |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-The sequencer counts 100 MHz clock cycles from the edge that samples a convert. trk falls at cycle 0 and rises at cycle 40, and sel k+1 is high from cycle 10k to cycle 10k + 9, so each slot ends at its read instant, 90 + 100k ns after hold. busy is high from the convert edge to the end of the last slot, and overrun is sticky and set by a convert that comes while busy or less than 100 cycles after the last accepted one.
+| seq port | direction | meaning |
+|---|---|---|
+| clk, rst_n | in | 100 MHz clock, reset asserted asynchronously and released synchronously |
+| convert | in | a rising edge starts a hold |
+| standby, channels[3:0] | in | taken at every idle edge, when not busy and no convert is accepted there (channels = 0000 counts as standby) |
+| trk, sel[3:0], on[3:0], first[3:0] | out | to samux4 |
+| ready | out | low for 250 cycles after reset, in standby, and for 100 cycles after on or first changes |
+| busy | out | high from the convert edge to the end of the last slot |
+| overrun | out | sticky, set by a convert while busy, while ready is low, or less than 100 cycles after the last accepted one |
+
+The sequencer counts 100 MHz clock cycles from the edge that samples a convert. With all four channels on, trk falls at cycle 0 and rises at cycle 40, and sel k+1 is high from cycle 10k to cycle 10k + 9, so each slot ends at its read instant, 90 + 100k ns after hold. With N channels on, the enabled channels take the first N slots in ascending order and trk rises at cycle 10 N. A convert accepted at an edge wins over standby and a new set at the same edge, so a frame runs with the set that was in force. first is the lowest channel on. When it moves, the old bit falls a cycle before the new one rises, so the boost group never joins two outputs. The power-up count of 250 cycles covers the bank's start from a supply ramp at the slowest corner (1.37 us at ss_hot in the bank bench), and the wake-up count of 100 cycles covers the bank and the OTAs after a switch moves.
 
 ## Layout
 
@@ -168,29 +183,32 @@ Both configurations simulate the slice from our own extraction. layout/extract.t
 
 ## Benches
 
-Each bench is a plain ngspice deck in `bench/`, except the three commands at the end of the table. The table gives the CPU time of one run at tt on one thread (user time of `signoff sim -j 1`, which includes ngspice's start), with the slice extracted where the bench instances it, and names the commit at which it was taken.
+Each bench is a plain ngspice deck in `bench/`, except the three commands at the end of the table. The table gives the time of one run at tt on one thread, with the slice extracted where the bench instances it, and names the run at which it was taken. Times from a release run are the wall time of the run folder, with every other bench running beside it on 8 cores, and the older ones are the user time of `signoff sim -j 1`.
 
 | bench | what it does | rows | CPU at tt |
 |---|---|---|---|
-| frame | the whole circuit with the sequencer in d_cosim from a supply ramp: a frame of distinct inputs, two alternating full-scale frames (the second judged), then each channel's slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power | 545 s (de58c01) |
+| frame | the whole circuit with the sequencer in d_cosim from a supply ramp, converting from the first edge with ready high: a frame of distinct inputs, two alternating full-scale frames (the second judged), then one reference frame with every slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power, ch1_history | @FRAME@ |
 | slice | the slice in channel 1's slot through a mux branch onto the load that a second slice left at the opposite full scale, against the slot extended by 400 ns (sha configuration) | settling_slice | 14 s (b4329ae) |
-| overrange | the whole circuit, channel 2's pins 1 V beyond the rails through 500 Ohm across a hold, then back in range | overrange | 205 s (b4329ae, at 0.3 V) |
+| overrange | the whole circuit, channel 2's pins 1 V beyond the rails through 500 Ohm across the first hold after ready, then back in range | overrange | @OVERRANGE@ |
 | droop | one SHA held for 400 ns after settling, mux closed onto the load | droop | 14 s (b4329ae) |
 | noise | .noise of one SHA in hold with mux and load at channel 1's and channel 4's bias, plus 2kT/Cs | noise | 4 s (b4329ae) |
-| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load, and the bank's ratio error | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4, bank_mismatch_ch1, bank_mismatch_ch4 | 53 s a sample at ss_cold (b4329ae) |
+| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load, from the operating point in track, and the bank's ratio error | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4, bank_mismatch_ch1, bank_mismatch_ch4 | @MISMATCH@ |
 | pad | DC sweep of one pad from 0 V to the supply, pin capacitance, and the pin driven 1 V beyond either rail slowly and fast into a copy of the SHA's input switches | pad_leakage, pad_overrange | 3 s (b4329ae) |
 | stability | loop gain of the differential and common-mode loops in hold, with and without the load | stability_dm, stability_cm | 4 s (b4329ae) |
-| startup | the whole circuit from a supply ramp with every node at 0 V, common mode at channel 1's read instant in the first hold | startup | 114 s (b4329ae) |
+| startup | the whole circuit with the sequencer from a 1 us supply ramp with every node at 0 V, common mode where channel 1's slot ends in the first hold after ready rises | startup | @STARTUPT@ |
+| standby | the whole circuit held in standby from power-up (every on and first low, trk high), supply power with the reference current over 1.0 to 1.5 us | standby_power | @STANDBYT@ |
+| channels | the whole circuit in track at tt with one to four channels switched on a microsecond apart after the power-up, supply power of each count | power_1ch, power_2ch, power_3ch | @CHANNELST@ |
+| modes | the whole circuit with the sequencer: a four-channel frame, 1 us of standby with channels = 0110 written during it, the first frame after the wake-up at the first ready edge, and a reference frame with both slots extended, at ss_hot and ff_hot | wake_settling_ch2, wake_settling_ch3, wake_function | @MODEST@ |
 | taper | bank and four SHAs, tapered and with every ratio at k1, currents taken once the bank's gate line has settled | taper_saving | 32 s (6724578) |
 | mux | on-resistance, and the load's step at the read behind an SHA in hold at full and half scale of both signs, then at both ends of the swing with en1 falling 100 ps before, with and 100 ps after en1b | mux_charge | 200 s (6724578) |
 | phases | the sequencer in d_cosim driving phase_gen's transistors | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 44 s (b4329ae) |
 | ota_op | OTA operating point with the outputs at either end of the swing, biased from the bank at channel 1's and channel 2's ratios | ota_gain, ota_headroom | 2 s (b4329ae) |
-| bank | each output's ratio error and saturation margin with an OTA in hold on every output, compliance and start-up | bank_ratio | 7 s (b4329ae, before the OTA loads) |
+| bank | each output's ratio error and saturation margin with an OTA in hold on every output, with output 1 and then output 3 boosted, the switches' drop, compliance, the start from a 200 ns ramp, the gate line's move at a four-channel wake-up and the standby current | bank_ratio | @BANKT@ |
 | model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transfer curve, pin capacitances, fold pole (fitted over an AC sweep) and input against output swing from the bank's own outputs, the mux's resistance at both ends of the swing and its capacitance, the mux charge at five levels behind an SHA in hold, .noise in hold at 85 C, channel 4's slot and channel 1's flip on transistors at their design ratios and two lower ones, each window from phase_gen's edges | model_agreement, model_agreement_ch1, model_settling, inl | 146 s (f0edd72, wall time of its run folder in the release run) |
-| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases, then 40,000 cycles of seeded random converts and resets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | 42 s (af1cdbd) |
-| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 measured from its transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 181 s (ec67486) |
+| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases for the frame, the power-up, standby, the channel set and the boost's move, every non-empty set once, then seeded random converts, resets, standby and sets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, ending with a frame of channels 2 and 3, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | @SEQTBT@ |
+| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 and the bank's switch gates on on1 to on4 and first1 to first4 measured from their transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | @SEQFLOWT@ |
 
-The frame measurement (`samux4/frame.py`) reads the load 2 ns after each enable falls, and fails the run if overrun rises, if busy does not pulse once a frame, or if the load is not within 5 mV of the opposite full scale 1 ns before a judged slot opens. The over-range measurement (`samux4/overrange.py`) uses the same reads. Their tests are in `tests/`, together with tests that keep bench/sha_hold.inc equal to the netlisted sha and the slice bench's mux branch equal to outmux's.
+The frame measurement (`samux4/frame.py`) reads the load 2 ns after each enable falls, and fails the run if overrun rises, if busy does not pulse once a frame, if a frame starts with ready low, if a reference slot did not last 400 ns longer than its judged slot, or if the load is not within 5 mV of the opposite full scale 1 ns before a judged slot opens. The modes measurement (`samux4/modes.py`) adds checks that standby lasted at least 900 ns, that the judged and reference frames ran channels 2 and 3 alone with on = 0110 and first = 0010, and that the judged frame started within 25 ns of ready rising. The over-range measurement (`samux4/overrange.py`) uses the same reads. Their tests are in `tests/`, together with tests that keep bench/sha_hold.inc equal to the netlisted sha and the slice bench's mux branch equal to outmux's.
 
 ## Faults
 
