@@ -24,6 +24,12 @@ datasheet, and their figures come from the datasheet, which is generated
 from the release run at ``f0edd72`` (``signoff run --release``, both
 configurations). R29 is open and names the later work that covers it.
 
+The plan for the standby and channel-set modes was reviewed by hand (R32 to
+R35), and the signed-off design with it again (R36 to R39). What covers them
+was run in the release run at ``eb6f0ca`` (``signoff run --release``, both
+configurations), and the CI figures of R35 and R38 come from the clean-clone
+run named in the README.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 28 9 30 28
@@ -391,7 +397,7 @@ configurations). R29 is open and names the later work that covers it.
      - The cascode-bias branches shrank to a quarter unit (M5 6/2 um, MP1
        and MP2 2/1 um, MB 2.5/14 um), so the bank draws about 1.5 iref in
        standby with every switch open.
-     - Project row standby_power: @STANDBY@ uW against 50 uW.
+     - Project row standby_power: 21.1 to 42.8 (ff_hot) uW against 50 uW.
    * - R33
      - A set of 0000 latched at a convert leaves the macro in standby for
        good, and a set written during standby runs only from the next
@@ -405,9 +411,9 @@ configurations). R29 is open and names the later work that covers it.
        ready edge.
      - seq_tb cases for 0000 followed by a new set, a set written during
        standby and a channel added one cycle before a convert, with every
-       non-empty set once: @SEQTB@. Project rows wake_settling_ch2,
+       non-empty set once: 108,597 cycles of the Icarus bench and 827 of the co-simulation, with 0 failures and 0 unknown outputs. Project rows wake_settling_ch2,
        wake_settling_ch3 and wake_function at ss_hot and ff_hot:
-       @WAKE@.
+       37.9 and 46.3 uV at ss_hot, 0.017 and 0.077 uV at ff_hot, static error 0.98 and 1.07 mV.
    * - R34
      - Standby and a convert on the same idle edge would both be taken, and
        the bias would collapse during channel 1's flip.
@@ -415,7 +421,7 @@ configurations). R29 is open and names the later work that covers it.
      - An accepted convert wins, and standby and a new set are taken at the
        first idle edge after the frame.
      - seq_tb cases for standby and a convert on the same edge and for
-       standby raised in mid-frame (@SEQTB_SHORT@).
+       standby raised in mid-frame (0 failures).
    * - R35
      - A modes transient of about 8 us at every corner would take CI's CPU
        time from 74 to about 135 minutes.
@@ -432,13 +438,13 @@ configurations). R29 is open and names the later work that covers it.
      - serious
      - The gate line is never switched. Each group reaches its output
        through an NMOS switch at its cascode drain, sized for at most 10 mV
-       at channel 1's current at ss_cold. The line still moves @GATEMOVE@
+       at channel 1's current at ss_cold. The line still moves 69 to 96 mV
        at a four-channel wake-up, several times the 15 to 20 mV planned,
        because the cascode drains parked at 0 V kick it. Every output is
-       back within 1% after @WAKEUS@, inside ready's 1 us (design note
+       back within 1% after 0.39 to 0.55 us, inside ready's 1 us (design note
        bank-switched-groups).
      - bank_ratio with the switches, worst of output 1 boosted and output 3
-       boosted: @BANKRATIO@ against 1%. Rows wake_settling_ch2 and
+       boosted: 0.0063 to 0.076% against 1%. Rows wake_settling_ch2 and
        wake_settling_ch3 (R33).
    * - R37
      - A boost group on every output puts about 23 pF on the gate line,
@@ -450,9 +456,9 @@ configurations). R29 is open and names the later work that covers it.
        cycles after reset, and every bench that starts from a supply ramp
        converts after ready (frame, overrange, startup and modes fail if a
        frame starts with ready low or overrun rises).
-     - The bank starts in @START@ from a 200 ns ramp (bank bench). Row
+     - The bank starts in 0.92 to 1.38 us from a 200 ns ramp (bank bench). Row
        startup, read where channel 1's slot ends in the first hold after
-       ready rises: @STARTUP@ against 20 mV. A seq_tb case for a convert
+       ready rises: 1.06 to 2.09 mV against 20 mV. A seq_tb case for a convert
        inside the power-up count.
    * - R38
      - samux4's runs add up to 108 minutes of a core and CI held to two
@@ -470,5 +476,5 @@ configurations). R29 is open and names the later work that covers it.
      - moderate
      - The row keeps its limit and its best figure, and carries its three
        recorded attempts as out_of_reach.
-     - ``signoff run --release`` at @RUN@ passed its bars on both
+     - ``signoff run --release`` at eb6f0ca passed its bars on both
        configurations, with samux4 OPEN on pad_overrange alone.

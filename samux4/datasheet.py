@@ -765,8 +765,8 @@ def wake_lines(runs, values):
     for value in values.get("wake_function", []):
         corner = value.corner
         wake = figures_in(runs / "samux4" / "spec" / "modes" / corner / "post.log", ["wake_ns"])
-        lines.append(f"| {corner} | {wake['wake_ns']:.0f} ns | {single(values, 'wake_settling_ch2', corner):.1f} uV | "
-                     f"{single(values, 'wake_settling_ch3', corner):.1f} uV | {value.value:.2f} mV |")
+        lines.append(f"| {corner} | {wake['wake_ns']:.0f} ns | {figure(single(values, 'wake_settling_ch2', corner))} uV | "
+                     f"{figure(single(values, 'wake_settling_ch3', corner))} uV | {value.value:.2f} mV |")
     if len(lines) == 2:
         raise DatasheetError("the run has no wake_function row")
     return lines

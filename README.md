@@ -19,7 +19,7 @@ One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its
 
 ## Results
 
-Every figure below comes from one whole sign-off: `signoff run --release` on both configurations at commit f0edd72, which leaves the figures in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. samux4 ended SIGNOFF OPEN, with pad_overrange the one row not met, listed in signoff/pending and marked out of reach with its three recorded attempts, and the release bars passed. sha ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist, and its transistor runs (channel 1's and channel 4's slots) use the extracted slice.
+Every figure below comes from one whole sign-off: `signoff run --release` on both configurations at commit eb6f0ca, which leaves the figures in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. samux4 ended SIGNOFF OPEN, with pad_overrange the one row not met, listed in signoff/pending and marked out of reach with its three recorded attempts, and the release bars passed. sha ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist, and its transistor runs (channel 1's and channel 4's slots) use the extracted slice.
 
 Each corner carries its reference current, which every deck and command takes from the corner (the parameter iref), because an untrimmed reference built on a poly resistor follows the resistor corner.
 
@@ -30,54 +30,61 @@ Each corner carries its reference current, which every deck and command takes fr
 | ss_hot | ss | 1.62 V | 85 C | high | 8.5 uA |
 | ff_hot | ff | 1.98 V | 85 C | low | 11.5 uA |
 
-The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V at every corner. Mismatch rows hold over 30 fixed-seed samples at ss_cold. An empty cell is a corner at which the row is not judged.
+The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V at every corner. Mismatch rows hold over 30 fixed-seed samples at ss_cold. An empty cell is a corner at which the row is not judged. The offsets' sigma rose from 1.52 and 1.89 mV to 2.28 and 2.43 mV when the bank gained its switches. The SHA is unchanged, but the bank's new devices move every later device's draw, so the 30 samples are a new set, and 2.1 mV is what the plan's estimate gives.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench | source |
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 5 mV | 1.14 |  |  |  | frame | extracted |
 | function | at most 5 mV | 1.14 | 0.886 | 0.937 | 1.07 | frame | extracted |
-| settling_ch1 | at most 250 uV | 0.862 | 10.4 | 35 | 0.438 | frame | extracted |
-| settling_ch2 | at most 250 uV | 1.95 | 12.7 | 44.3 | 0.509 | frame | extracted |
-| settling_ch3 | at most 250 uV | 0.825 | 12.6 | 44 | 0.0553 | frame | extracted |
-| settling_ch4 | at most 250 uV | 1.27 | 12.7 | 44.2 | 0.354 | frame | extracted |
-| droop | at most 125 uV |  |  |  | 3.1e-05 | droop | extracted |
-| noise | at most 150 uV rms | 126.6 | 120.9 | 120.9 | 132.5 | noise | schematic copy |
-| mismatch_ch1 | at most 250 uV |  | 22.4 (worst of 30) |  |  | mismatch | extracted |
-| mismatch_ch4 | at most 250 uV |  | 18.3 (worst of 30) |  |  | mismatch | extracted |
-| offset_ch1 | at most 3 mV |  | 1.52 (sigma) |  |  | mismatch | extracted |
-| offset_ch4 | at most 3 mV |  | 1.89 (sigma) |  |  | mismatch | extracted |
+| settling_ch1 | at most 250 uV | 0.432 | 10.5 | 35 | 0.09 | frame | extracted |
+| settling_ch2 | at most 250 uV | 0.913 | 13.9 | 46.2 | 0.121 | frame | extracted |
+| settling_ch3 | at most 250 uV | 0.805 | 12.4 | 45.7 | 0.108 | frame | extracted |
+| settling_ch4 | at most 250 uV | 0.558 | 12.2 | 45.7 | 0.0409 | frame | extracted |
+| droop | at most 125 uV |  |  |  | 3e-05 | droop | extracted |
+| noise | at most 150 uV rms | 127 | 121 | 121 | 132 | noise | schematic copy |
+| mismatch_ch1 | at most 250 uV |  | 17.9 (worst of 30) |  |  | mismatch | extracted |
+| mismatch_ch4 | at most 250 uV |  | 17.2 (worst of 30) |  |  | mismatch | extracted |
+| offset_ch1 | at most 3 mV |  | 2.28 (sigma) |  |  | mismatch | extracted |
+| offset_ch4 | at most 3 mV |  | 2.43 (sigma) |  |  | mismatch | extracted |
 | pad_leakage | at most 2 nA | 0.0465 | 0.0465 | 0.0465 | 0.0465 | pad | schematic |
-| power | at most 6 mW | 2.61 |  |  |  | frame | extracted |
+| power | at most 6 mW | 2.58 |  |  |  | frame | extracted |
 | stability_dm | at least 60 deg | 77.8 | 79.9 | 79.5 | 74.4 | stability | schematic copy |
 | stability_cm | at least 45 deg | 73.5 | 72.6 | 74 | 74.1 | stability | schematic copy |
 | startup | at most 20 mV | 1.44 | 1.07 | 1.06 | 2.09 | startup | extracted |
-| model_agreement | at most 50 uV | 15.7 | 4.98 | 14.4 | 20.1 | model | model, its transistor runs extracted |
+| model_agreement | at most 50 uV | 15.7 | 4.98 | 14.3 | 20.1 | model | model, its transistor runs extracted |
 | sequencer_bench | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_reset | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_route | at most 0 | 0 |  |  |  | seq_flow | RTL through the flow |
-| sequencer_slack_slow | at least 0 ns | 0.271 |  |  |  | seq_flow | RTL through the flow |
-| sequencer_slack_fast | at least 0 ns | 0.123 |  |  |  | seq_flow | RTL through the flow |
-| taper_saving (stretch) | at most 85 % | 73.7 | 73.7 | 73.7 | 73.7 | taper | extracted |
-| inl (stretch) | at most 0.5 LSB | 0.354 | 0.353 | 0.478 | 0.287 | model | model, its transistor runs extracted |
+| sequencer_slack_slow | at least 0 ns | 0.253 |  |  |  | seq_flow | RTL through the flow |
+| sequencer_slack_fast | at least 0 ns | 0.132 |  |  |  | seq_flow | RTL through the flow |
+| taper_saving (stretch) | at most 85 % | 73.5 | 73.5 | 73.5 | 73.5 | taper | extracted |
+| inl (stretch) | at most 0.5 LSB | 0.354 | 0.331 | 0.478 | 0.287 | model | model, its transistor runs extracted |
 
-The project's own rows come from the same run. pad_overrange is the one row not met. It stands in signoff/pending and carries its three recorded attempts as out_of_reach (see below), which lets a release stand. model_agreement_ch1 holds the model against channel 1's flip on transistors, and ch1_history holds channel 1's read against the value that channel 4 left on the load in the frame before.
+The project's own rows come from the same run. pad_overrange is the one row not met. It stands in signoff/pending and carries its three recorded attempts as out_of_reach (see below), which lets a release stand. model_agreement_ch1 holds the model against channel 1's flip on transistors, and ch1_history holds channel 1's read against the value that channel 4 left on the load in the frame before. The modes' rows (standby_power, power_1ch to power_3ch, and wake_settling_ch2, wake_settling_ch3 and wake_function at the slowest and the leakiest corner) are described below.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench | source |
 |---|---|---|---|---|---|---|---|
 | pad_overrange | at most 1950 mV | 2673.7 | 2536.9 | 2385.2 | 2746.6 | pad | schematic |
-| bank_ratio | at most 1 % | 0.00569 | 0.0744 | 0.0228 | 0.0508 | bank | schematic |
-| mux_charge | at most 2 mV | 1.22 | 0.738 | 0.875 | 1.61 | mux | extracted |
-| overrange | at most 5 mV | 1.15 | 0.992 | 1.24 | 1.48 | overrange | extracted |
-| phase_p1p_lead | at least 0.5 ns | 1.17 | 1.72 | 1.73 | 0.907 | phases | schematic |
-| phase_enable_order | at least 0 ns | 0.301 | 0.43 | 0.431 | 0.241 | phases | schematic |
-| phase_nonoverlap | at least 0.1 ns | 1 | 1.56 | 1.45 | 0.74 | phases | schematic |
-| bank_mismatch_ch1 | at most 7 % |  | 2.76 (3 sigma) |  |  | mismatch | extracted |
-| bank_mismatch_ch4 | at most 7 % |  | 2.61 (3 sigma) |  |  | mismatch | extracted |
+| bank_ratio | at most 1 % | 0.00631 | 0.0762 | 0.0235 | 0.0472 | bank | schematic |
+| mux_charge | at most 2 mV | 1.22 | 0.732 | 0.87 | 1.61 | mux | extracted |
+| ch1_history | at most 50 uV | 0.287 | 8.45 | 27.8 | 0.0514 | frame | extracted |
+| overrange | at most 5 mV | 1.15 | 0.993 | 1.23 | 1.48 | overrange | extracted |
+| phase_p1p_lead | at least 0.5 ns | 1.17 | 1.71 | 1.73 | 0.907 | phases | schematic |
+| phase_enable_order | at least 0 ns | 0.3 | 0.429 | 0.432 | 0.241 | phases | schematic |
+| phase_nonoverlap | at least 0.1 ns | 1 | 1.56 | 1.45 | 0.739 | phases | schematic |
+| bank_mismatch_ch1 | at most 7 % |  | 3.03 (3 sigma) |  |  | mismatch | extracted |
+| bank_mismatch_ch4 | at most 7 % |  | 3.16 (3 sigma) |  |  | mismatch | extracted |
 | ota_gain | at least 60 dB | 67.6 | 65.5 | 61 | 66.2 | ota_op | schematic |
-| ota_headroom | at least 50 mV | 74.5 | 66 | 75.8 | 69.9 | ota_op | schematic |
-| model_agreement_ch1 | at most 50 uV | 9.91 | 1.39 | 4.8 | 13.3 | model | model, its transistor runs extracted |
+| ota_headroom | at least 50 mV | 74.5 | 66 | 75.8 | 70 | ota_op | schematic |
+| standby_power | at most 50 uW | 27.5 | 21.1 | 21.7 | 42.8 | standby | extracted |
+| power_1ch | at most 6 mW | 0.896 |  |  |  | channels | extracted |
+| power_2ch | at most 6 mW | 1.45 |  |  |  | channels | extracted |
+| power_3ch | at most 6 mW | 2.01 |  |  |  | channels | extracted |
+| wake_settling_ch2 | at most 250 uV |  |  | 37.9 | 0.0167 | modes | extracted |
+| wake_settling_ch3 | at most 250 uV |  |  | 46.3 | 0.0772 | modes | extracted |
+| wake_function | at most 5 mV |  |  | 0.983 | 1.07 | modes | extracted |
+| model_agreement_ch1 | at most 50 uV | 9.92 | 1.36 | 4.81 | 13.3 | model | model, its transistor runs extracted |
 | model_settling | at most 125 uV | 0.94 | 15 | 56.9 | 0.16 | model | model, its transistor runs extracted |
-| ch1_history | at most 50 uV | 0.382 | 8.31 | 27.9 | 0.08 | frame | extracted |
 
 The sha configuration judges the drawn slice alone. Its settling_slice row reads 0.4, 7.2, 25.9 and 0.1 uV at tt, ss_cold, ss_hot and ff_hot (extracted), with zero DRC errors in KLayout's and Magic's full rules and an LVS match (59 devices and 14 ports).
 
@@ -89,14 +96,30 @@ The error model (samux4/model.py) settles each slot from the OTA's measured tran
 
 ### Taper
 
-The model gives, for each channel, the smallest mirror ratio that keeps its predicted settling within 125 uV. The bank was sized when the model gave 13 for channel 1 and 8 for channels 2 to 4 at ss_hot with 8.5 uA (`signoff sim signoff/samux4.toml model --corner ss_hot` at 9eb4eb1), plus one unit on each for the bank's 3-sigma ratio error of 2.8% on output 1 and 2.6% on output 4 (rows bank_mismatch_ch1 and bank_mismatch_ch4). The model now meets the transistors within a few microvolts at the slow corners, and at ss_hot it gives 13 and 9 (release run at f0edd72). We keep k1 = 14 and k2 = 9. Channels 2 to 4 keep their room for mismatch inside the model row's half of the limit: at k2 less its 3-sigma error the model reads about 70 uV against 125 uV, and the frame reads 44.2 uV against 250 uV (design note taper-model-smallest-ratio).
+The model gives, for each channel, the smallest mirror ratio that keeps its predicted settling within 125 uV. The bank was sized when the model gave 13 for channel 1 and 8 for channels 2 to 4 at ss_hot with 8.5 uA (`signoff sim signoff/samux4.toml model --corner ss_hot` at 9eb4eb1), plus one unit on each for the bank's 3-sigma ratio error of 2.8% on output 1 and 2.6% on output 4 (rows bank_mismatch_ch1 and bank_mismatch_ch4). The model now meets the transistors within a few microvolts at the slow corners, and at ss_hot it gives 13 and 9 (release run at f0edd72, and again in this run). We keep k1 = 14 and k2 = 9. Channels 2 to 4 keep their room for mismatch inside the model row's half of the limit: at k2 less its 3-sigma error the model reads about 70 uV against 125 uV, and the frame reads 46.2 uV against 250 uV (design note taper-model-smallest-ratio). A set of fewer channels reads its lowest channel first in slot 1 and the others in the following slots, so slot k's smallest ratio stands for the k-th read and no set needs more than the four-channel bank. The datasheet tables the units on and the smallest ratios for each set size.
 
 | bank | reference | power at tt | tapered against untapered | settling worst, ss_cold | settling worst, ss_hot | mismatch worst sample | run |
 |---|---|---|---|---|---|---|---|
 | k1 = 10, k2 = 6 | 10 uA at every corner | 1.80 mW | 70.7 % | 79.8 uV | not run | 169.1 uV | `make signoff` at 2df9def |
-| k1 = 14, k2 = 9 | from the corner | 2.61 mW | 73.7 % | 12.7 uV | 44.3 uV | 22.4 uV | this run |
+| k1 = 14, k2 = 9 | from the corner | 2.61 mW | 73.7 % | 12.7 uV | 44.3 uV | 22.4 uV | release run at f0edd72 |
+| k1 = 14, k2 = 9, switched groups and one boost | from the corner | 2.58 mW | 73.5 % | 13.9 uV | 46.2 uV | 17.9 uV | this run |
 
 The higher ratios needed a wider NMOS cascode and sink in the OTA to keep 50 mV of headroom at ff_hot (row ota_headroom), and a bank with wider mirror units that stays saturated at the OTAs' own bias inputs (row bank_ratio). The design notes on the taper at the low reference, the OTA's headroom and the bank's cascode have the steps.
+
+### Modes
+
+In standby every switch of the bank is open, and the OTAs draw nothing. What is left is the reference branch and the two quarter-unit cascode-bias branches, about 1.5 iref, and the pads' and switches' leakage. On the way back the bank's gate line moves 69 to 96 mV, far more than the 15 to 20 mV the plan expected, because the cascode drains parked at 0 V are pulled up to the outputs. Every output is within 1% again 0.39 to 0.55 us after the switches close, inside ready's 1 us (bank bench, design note bank-switched-groups). The first frame after standby, with channels 2 and 3 written during standby and the convert at the first ready edge, settles as well as a normal frame.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| standby power, reference current counted | 27.5 uW | 21.1 uW | 21.7 uW | 42.8 uW | 50 uW (standby_power) |
+| bank start from a 200 ns supply ramp | 1.14 us | 1.36 us | 1.38 us | 0.92 us | the 2.5 us power-up count |
+| bank back within 1% after a four-channel wake-up | 0.41 us | 0.49 us | 0.55 us | 0.39 us | the 1 us wake-up count |
+| first frame after standby, channel 2 read first | | | 37.9 uV | 0.017 uV | 250 uV (wake_settling_ch2) |
+| first frame after standby, channel 3 read second | | | 46.3 uV | 0.077 uV | 250 uV (wake_settling_ch3) |
+| worst static error of that frame | | | 0.98 mV | 1.07 mV | 5 mV (wake_function) |
+
+With fewer channels on, power in track at tt is 0.90, 1.45 and 2.01 mW for one, two and three channels, against 2.57 mW with four in the same bench and 2.58 mW for a four-channel frame (rows power_1ch to power_3ch and power).
 
 ### Inputs beyond the rails
 
@@ -187,38 +210,39 @@ Each bench is a plain ngspice deck in `bench/`, except the three commands at the
 
 | bench | what it does | rows | CPU at tt |
 |---|---|---|---|
-| frame | the whole circuit with the sequencer in d_cosim from a supply ramp, converting from the first edge with ready high: a frame of distinct inputs, two alternating full-scale frames (the second judged), then one reference frame with every slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power, ch1_history | @FRAME@ |
+| frame | the whole circuit with the sequencer in d_cosim from a supply ramp, converting from the first edge with ready high: a frame of distinct inputs, two alternating full-scale frames (the second judged), then one reference frame with every slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power, ch1_history | 170 s (release run at eb6f0ca) |
 | slice | the slice in channel 1's slot through a mux branch onto the load that a second slice left at the opposite full scale, against the slot extended by 400 ns (sha configuration) | settling_slice | 14 s (b4329ae) |
-| overrange | the whole circuit, channel 2's pins 1 V beyond the rails through 500 Ohm across the first hold after ready, then back in range | overrange | @OVERRANGE@ |
+| overrange | the whole circuit, channel 2's pins 1 V beyond the rails through 500 Ohm across the first hold after ready, then back in range | overrange | 63 s (release run at eb6f0ca) |
 | droop | one SHA held for 400 ns after settling, mux closed onto the load | droop | 14 s (b4329ae) |
 | noise | .noise of one SHA in hold with mux and load at channel 1's and channel 4's bias, plus 2kT/Cs | noise | 4 s (b4329ae) |
-| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load, from the operating point in track, and the bank's ratio error | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4, bank_mismatch_ch1, bank_mismatch_ch4 | @MISMATCH@ |
+| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load, from the operating point in track, and the bank's ratio error | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4, bank_mismatch_ch1, bank_mismatch_ch4 | 39 s a sample at ss_cold (release run at eb6f0ca) |
 | pad | DC sweep of one pad from 0 V to the supply, pin capacitance, and the pin driven 1 V beyond either rail slowly and fast into a copy of the SHA's input switches | pad_leakage, pad_overrange | 3 s (b4329ae) |
 | stability | loop gain of the differential and common-mode loops in hold, with and without the load | stability_dm, stability_cm | 4 s (b4329ae) |
-| startup | the whole circuit with the sequencer from a 1 us supply ramp with every node at 0 V, common mode where channel 1's slot ends in the first hold after ready rises | startup | @STARTUPT@ |
-| standby | the whole circuit held in standby from power-up (every on and first low, trk high), supply power with the reference current over 1.0 to 1.5 us | standby_power | @STANDBYT@ |
-| channels | the whole circuit in track at tt with one to four channels switched on a microsecond apart after the power-up, supply power of each count | power_1ch, power_2ch, power_3ch | @CHANNELST@ |
-| modes | the whole circuit with the sequencer: a four-channel frame, 1 us of standby with channels = 0110 written during it, the first frame after the wake-up at the first ready edge, and a reference frame with both slots extended, at ss_hot and ff_hot | wake_settling_ch2, wake_settling_ch3, wake_function | @MODEST@ |
+| startup | the whole circuit with the sequencer from a 1 us supply ramp with every node at 0 V, common mode where channel 1's slot ends in the first hold after ready rises | startup | 55 s (release run at eb6f0ca) |
+| standby | the whole circuit held in standby from power-up (every on and first low, trk high), supply power with the reference current over 1.0 to 1.5 us | standby_power | 10 s (release run at eb6f0ca) |
+| channels | the whole circuit in track at tt with one to four channels switched on a microsecond apart after the power-up, supply power of each count | power_1ch, power_2ch, power_3ch | 35 s (release run at eb6f0ca) |
+| modes | the whole circuit with the sequencer: a four-channel frame, 1 us of standby with channels = 0110 written during it, the first frame after the wake-up at the first ready edge, and a reference frame with both slots extended, at ss_hot and ff_hot | wake_settling_ch2, wake_settling_ch3, wake_function | 72 s at ss_hot (release run at eb6f0ca) |
 | taper | bank and four SHAs, tapered and with every ratio at k1, currents taken once the bank's gate line has settled | taper_saving | 32 s (6724578) |
-| mux | on-resistance, and the load's step at the read behind an SHA in hold at full and half scale of both signs, then at both ends of the swing with en1 falling 100 ps before, with and 100 ps after en1b | mux_charge | 200 s (6724578) |
+| mux | on-resistance, and the load's step at the read behind an SHA in hold at full and half scale of both signs, then at both ends of the swing with en1 falling 100 ps before, with and 100 ps after en1b | mux_charge | 80 s (release run at eb6f0ca) |
 | phases | the sequencer in d_cosim driving phase_gen's transistors | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 44 s (b4329ae) |
 | ota_op | OTA operating point with the outputs at either end of the swing, biased from the bank at channel 1's and channel 2's ratios | ota_gain, ota_headroom | 2 s (b4329ae) |
-| bank | each output's ratio error and saturation margin with an OTA in hold on every output, with output 1 and then output 3 boosted, the switches' drop, compliance, the start from a 200 ns ramp, the gate line's move at a four-channel wake-up and the standby current | bank_ratio | @BANKT@ |
-| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transfer curve, pin capacitances, fold pole (fitted over an AC sweep) and input against output swing from the bank's own outputs, the mux's resistance at both ends of the swing and its capacitance, the mux charge at five levels behind an SHA in hold, .noise in hold at 85 C, channel 4's slot and channel 1's flip on transistors at their design ratios and two lower ones, each window from phase_gen's edges | model_agreement, model_agreement_ch1, model_settling, inl | 146 s (f0edd72, wall time of its run folder in the release run) |
-| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases for the frame, the power-up, standby, the channel set and the boost's move, every non-empty set once, then seeded random converts, resets, standby and sets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, ending with a frame of channels 2 and 3, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | @SEQTBT@ |
-| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 and the bank's switch gates on on1 to on4 and first1 to first4 measured from their transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | @SEQFLOWT@ |
+| bank | each output's ratio error and saturation margin with an OTA in hold on every output, with output 1 and then output 3 boosted, the switches' drop, compliance, the start from a 200 ns ramp, the gate line's move at a four-channel wake-up and the standby current | bank_ratio | 84 s (release run at eb6f0ca) |
+| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transfer curve, pin capacitances, fold pole (fitted over an AC sweep) and input against output swing from the bank's own outputs, the mux's resistance at both ends of the swing and its capacitance, the mux charge at five levels behind an SHA in hold, .noise in hold at 85 C, channel 4's slot and channel 1's flip on transistors at their design ratios and two lower ones, each window from phase_gen's edges | model_agreement, model_agreement_ch1, model_settling, inl | 299 s (release run at eb6f0ca) |
+| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases for the frame, the power-up, standby, the channel set and the boost's move, every non-empty set once, then seeded random converts, resets, standby and sets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, ending with a frame of channels 2 and 3, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | 80 s (release run at eb6f0ca) |
+| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 and the bank's switch gates on on1 to on4 and first1 to first4 measured from their transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 360 s (release run at eb6f0ca) |
 
 The frame measurement (`samux4/frame.py`) reads the load 2 ns after each enable falls, and fails the run if overrun rises, if busy does not pulse once a frame, if a frame starts with ready low, if a reference slot did not last 400 ns longer than its judged slot, or if the load is not within 5 mV of the opposite full scale 1 ns before a judged slot opens. The modes measurement (`samux4/modes.py`) adds checks that standby lasted at least 900 ns, that the judged and reference frames ran channels 2 and 3 alone with on = 0110 and first = 0010, and that the judged frame started within 25 ns of ready rising. The over-range measurement (`samux4/overrange.py`) uses the same reads. Their tests are in `tests/`, together with tests that keep bench/sha_hold.inc equal to the netlisted sha and the slice bench's mux branch equal to outmux's.
 
 ## Faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each fails its row on the figure. All four are caught in the release run above, where samux4's fault phase took 423 s.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each fails its row on the figure. All five are caught in the release runs above, where samux4's fault phase took 755 s.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
-| mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 6.24 to 12.40 mV over the four corners against 2 mV |
-| bank_channel1_unit | samux4 | channel 1's mirror device in the bank left at one unit instead of k1 | model_settling, 402 to 478 mV predicted for channel 1 against 125 uV |
-| seq_slot_short | samux4 | slot 2 of seq one cycle long | sequencer_bench, 4136 failures |
+| mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 6.23 to 12.41 mV over the four corners against 2 mV |
+| bank_channel1_unit | samux4 | channel 1's own group in the bank left at one unit instead of k2, so channel 1 gets one unit and the boost | model_settling, 402 to 478 mV predicted for channel 1 against 125 uV |
+| seq_slot_short | samux4 | slot 2 of seq one cycle long | sequencer_bench, 3019 failures |
+| seq_boost_highest | samux4 | seq gives first to the highest enabled channel instead of the lowest, so the boost reaches the channel read last | sequencer_bench, 187,812 failures |
 | cs_top_plate_open | sha | the Cs top-plate loop stops one column short, leaving two units open | lvs (8 MIM devices in the layout against 6) |
 
 ## Documents
