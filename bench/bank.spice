@@ -146,8 +146,6 @@ foreach boosted 1 3
     set settled2 = "$&i(vl2)"
     set settled3 = "$&i(vl3)"
     set settled4 = "$&i(vl4)"
-    set want1 = "$&v(k1)"
-    set want2 = "$&v(k2)"
     set reference = "$&reference"
   end
 end
@@ -186,30 +184,27 @@ echo "load_min_mv = $&load_min_mv"
 echo "sat_margin_mv = $&sat_margin_mv"
 
 * Compliance: the lowest output voltage at which every output is within 1% of
-* its ratio, looking down from 1.6 V.
+* its current at 1.6 V, looking down from there. The ratio itself is err_pct's
+* figure, so a bank whose ratios are off still gets a compliance.
 alterparam boost1 = 1
 alterparam boost3 = 0
 reset
 dc Vsweep 0.1 1.6 0.005
-let ratio1 = abs(i(vm1) / ($want1 * $reference) - 1)
-let ratio2 = abs(i(vm2) / ($want2 * $reference) - 1)
-let ratio3 = abs(i(vm3) / ($want2 * $reference) - 1)
-let ratio4 = abs(i(vm4) / ($want2 * $reference) - 1)
+let top = length(v(out)) - 1
+let ratio1 = abs(i(vm1) / i(vm1)[top] - 1)
+let ratio2 = abs(i(vm2) / i(vm2)[top] - 1)
+let ratio3 = abs(i(vm3) / i(vm3)[top] - 1)
+let ratio4 = abs(i(vm4) / i(vm4)[top] - 1)
 let worst = ratio1
 let worst = worst + (ratio2 - worst) * (ratio2 gt worst)
 let worst = worst + (ratio3 - worst) * (ratio3 gt worst)
 let worst = worst + (ratio4 - worst) * (ratio4 gt worst)
-let top = length(worst) - 1
 let low_index = top
 while low_index > 0
   if worst[low_index - 1] gt 0.01
     break
   end
   let low_index = low_index - 1
-end
-if worst[top] gt 0.01
-  echo the swept bank misses 1% even at the supply
-  quit 1
 end
 let compliance_mv = v(out)[low_index] * 1000
 echo "compliance_mv = $&compliance_mv"

@@ -2,21 +2,20 @@
 * The model bench puts the corner's header and the cells in front of this deck.
 
 .param ratio=7 output=1 swing=0 closed=0
-* The design's boost group, k1 - k2 units. The include is found through
-* ngspice's sourcepath, which signoff sets to the project's root.
-.include spice/bank_ratios.inc
-.param boost_units={k1 - k2}
 .param outp_target={0.8 + 0.25*swing}
 .param outn_target={0.8 - 0.25*swing}
 
-* Bank at the ratio on both outputs from their own groups. The OTA takes output
-* 1 or 4, and the other output sinks from the supply. Every first is low, so
-* the boost group is left off, and it keeps the design's size because a group
-* of no units is not a device.
+* Bank at the ratio on the output that the OTA takes (1 or 4), the other
+* output sinking from the supply. The taken output gets one unit of its own
+* and a boost group of ratio - 1 units. With its whole ratio in its own group
+* behind one switch, nearly every point of the DC sweep needed gmin stepping
+* and the sweeps took six times as long, for the same figures.
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
-xbank iref ibias1 ibias_unused2 ibias_unused3 ibias4 vdd vdd vdd vdd 0 0 0 0 vdd 0 bias_bank
-+ k1={ratio + boost_units} k2={ratio}
+Vfirst1 first1 0 {output == 1 ? vdd : 0}
+Vfirst4 first4 0 {output == 4 ? vdd : 0}
+xbank iref ibias1 ibias_unused2 ibias_unused3 ibias4 vdd vdd vdd vdd first1 0 0 first4 vdd 0 bias_bank
++ k1={ratio} k2=1
 Rtake1 ibias1 ibias 'output == 1 ? 1m : 1e12'
 Rtake4 ibias4 ibias 'output == 4 ? 1m : 1e12'
 Rleave1 ibias1 vdd 'output == 1 ? 1e12 : 1k'

@@ -222,9 +222,9 @@ Each bench is a plain ngspice deck in `bench/`, except the three commands at the
 | standby | the whole circuit held in standby from power-up (every on and first low, trk high), supply power with the reference current over 1.0 to 1.5 us | standby_power | 10 s (release run at eb6f0ca) |
 | channels | the whole circuit in track at tt with one to four channels switched on a microsecond apart after the power-up, supply power of each count | power_1ch, power_2ch, power_3ch | 35 s (release run at eb6f0ca) |
 | modes | the whole circuit with the sequencer: a four-channel frame, 1 us of standby with channels = 0110 written during it, the first frame after the wake-up at the first ready edge, and a reference frame with both slots extended, at ss_hot and ff_hot | wake_settling_ch2, wake_settling_ch3, wake_function | 72 s at ss_hot (release run at eb6f0ca) |
-| taper | bank and four SHAs, tapered and with every ratio at k1, currents taken once the bank's gate line has settled | taper_saving | 32 s (6724578) |
+| taper | bank and four SHAs, tapered and with every ratio at k1, currents taken once the bank's gate line has settled | taper_saving | 30 s (release run at eb6f0ca) |
 | mux | on-resistance, and the load's step at the read behind an SHA in hold at full and half scale of both signs, then at both ends of the swing with en1 falling 100 ps before, with and 100 ps after en1b | mux_charge | 80 s (release run at eb6f0ca) |
-| phases | the sequencer in d_cosim driving phase_gen's transistors | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 44 s (b4329ae) |
+| phases | the sequencer in d_cosim driving phase_gen's transistors, first hold after ready | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 32 s (release run at eb6f0ca) |
 | ota_op | OTA operating point with the outputs at either end of the swing, biased from the bank at channel 1's and channel 2's ratios | ota_gain, ota_headroom | 2 s (b4329ae) |
 | bank | each output's ratio error and saturation margin with an OTA in hold on every output, with output 1 and then output 3 boosted, the switches' drop, compliance, the start from a 200 ns ramp, the gate line's move at a four-channel wake-up and the standby current | bank_ratio | 84 s (release run at eb6f0ca) |
 | model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transfer curve, pin capacitances, fold pole (fitted over an AC sweep) and input against output swing from the bank's own outputs, the mux's resistance at both ends of the swing and its capacitance, the mux charge at five levels behind an SHA in hold, .noise in hold at 85 C, channel 4's slot and channel 1's flip on transistors at their design ratios and two lower ones, each window from phase_gen's edges | model_agreement, model_agreement_ch1, model_settling, inl | 299 s (release run at eb6f0ca) |
@@ -240,7 +240,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | mux_dummy_gate | samux4 | channel 1's NMOS dummy on outp gated by en1 instead of en1b | mux_charge, 6.23 to 12.41 mV over the four corners against 2 mV |
-| bank_channel1_unit | samux4 | channel 1's own group in the bank left at one unit instead of k2, so channel 1 gets one unit and the boost | model_settling, 402 to 478 mV predicted for channel 1 against 125 uV |
+| bank_channel1_unit | samux4 | channel 1's own group in the bank left at one unit instead of k2, so channel 1 gets one unit and the boost | bank_ratio, @BANKFAULT@ against 1% |
 | seq_slot_short | samux4 | slot 2 of seq one cycle long | sequencer_bench, 3019 failures |
 | seq_boost_highest | samux4 | seq gives first to the highest enabled channel instead of the lowest, so the boost reaches the channel read last | sequencer_bench, 187,812 failures |
 | cs_top_plate_open | sha | the Cs top-plate loop stops one column short, leaving two units open | lvs (8 MIM devices in the layout against 6) |

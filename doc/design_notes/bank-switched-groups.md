@@ -77,3 +77,5 @@ Every figure in this note comes from `signoff sim signoff/samux4.toml bank --cor
 The bank bench integrates with Gear. The switches' tens of ohms make a pole far faster than any time step, and with trapezoidal integration the output currents rang by about 2.5% from step to step while the node voltages were right to microvolts. A bench that reads a bank output current in a transient should use Gear or average over many steps, as the mismatch bench does (its nominal ratio error at ss_cold is -0.077%).
 
 A boost group with k1 = k2 has mult = 0, and ngspice stops on the kit's mismatch term (delvto = -nan). Decks that need a plain ratio r on an output therefore pass k2 = r and k1 = r plus the design's boost, with every first low, so the boost group stays off. The model's flip and charge decks give output 1 the boost and pass k1 = k_slot, k2 = k_slot minus the boost, which needs k_slot of at least 6 (one own unit). On an instance line, k1 and k2 already name the bank's own parameters, so the taper bench passes its flat ratios through other names.
+
+In the first release run the bank bench's wake-up began from an operating point in standby that converged at ss_cold only through ngspice's transient fallback, because every group's cascode drain then hangs between a triode mirror and open switches. The bench now sets `.option rshunt=1e12`. The shunt's picoampere is far below the junctions' leakage, and every figure stayed within its last digit (bank bench at every corner, schematic).
