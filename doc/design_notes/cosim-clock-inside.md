@@ -14,6 +14,6 @@ The clock and the reset now run inside the Icarus simulation (bench/bench_clock.
 |---|---|---|---|
 | pulse clock, frame bench at tt (33c6600) | 9.35 us | 60,821 | 546 s |
 | sine clock, same deck | 9.35 us | 17,803 | 145 s, two time reversals |
-| clock inside Icarus, frame bench at tt | 7.9 us | | 126 s with signoff's set-up |
+| clock inside Icarus, frame bench at tt (deck of 6c96093) | 7.9 us | 12,770 | 133 s |
 
 The seq_tb co-simulation keeps its pulse clock, because it checks phase_gen's edges against the clock and runs only a logic load.
