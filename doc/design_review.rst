@@ -469,7 +469,8 @@ run named in the README.
        breakpoints a period and took the frame bench at tt from 546 s to
        about 130 s (design note cosim-clock-inside). The mismatch bench
        starts from its operating point.
-     - The clean-clone CI run: @CI@.
+     - The clean-clone CI run that the README names, with its time and its
+       core-minutes.
    * - R39
      - pad_overrange cannot be met, because the supply alone is 1.98 V at
        ff_hot, and an unmet row blocks a release.
