@@ -34,8 +34,10 @@ set num_threads=1
 save vdd p1p p1 p2 en1 en1b en2 en2b en3 en3b en4 en4b
 
 * Keep the print step at 0.1 ns or more, because much smaller steps made
-* the co-simulated run abort with a timestep too small.
-tran 0.1n 3.0u
+* the co-simulated run abort with a timestep too small. A 0.2 ns largest step
+* takes a third of the time of the print step's 0.1 ns through the power-up,
+* and moved the edges by at most 0.03 ns.
+tran 0.1n 3.0u 0 0.2n
 
 * crossings at half the supply, first hold
 let half = v(vdd)[0] / 2

@@ -12,6 +12,12 @@
 * and the sweeps took six times as long, for the same figures.
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref}
+
+* A gmin of 0.1 nS lets Newton take each DC point from the last one, where the
+* default needed gmin stepping at most points and took up to five times as
+* long. The transconductance and the output current move in the fifth digit.
+.option gmin=1e-10
+
 Vfirst1 first1 0 {output == 1 ? vdd : 0}
 Vfirst4 first4 0 {output == 4 ? vdd : 0}
 xbank iref ibias1 ibias_unused2 ibias_unused3 ibias4 vdd vdd vdd vdd first1 0 0 first4 vdd 0 bias_bank
