@@ -26,7 +26,7 @@ configurations). R29 is open and names the later work that covers it.
 
 The plan for the standby and channel-set modes was reviewed by hand (R32 to
 R35), and the signed-off design with it again (R36 to R39). What covers them
-was run in the release run at ``d76f522`` (``signoff run --release``, both
+was run in the release run at ``caa2372`` (``signoff run --release``, both
 configurations), and the CI figures of R35 and R38 come from the clean-clone
 run named in the README.
 
@@ -477,5 +477,5 @@ run named in the README.
      - moderate
      - The row keeps its limit and its best figure, and carries its three
        recorded attempts as out_of_reach.
-     - ``signoff run --release`` at d76f522 passed its bars on both
+     - ``signoff run --release`` at caa2372 passed its bars on both
        configurations, with samux4 OPEN on pad_overrange alone.

@@ -19,7 +19,7 @@ One SHA slice is drawn in Magic (layout/sha.tcl) and every channel simulates its
 
 ## Results
 
-Every figure below comes from one whole sign-off: `signoff run --release` on both configurations at commit d76f522, which leaves the figures in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. samux4 ended SIGNOFF OPEN, with pad_overrange the one row not met, listed in signoff/pending and marked out of reach with its three recorded attempts, and the release bars passed. sha ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist, and its transistor runs (channel 1's and channel 4's slots) use the extracted slice.
+Every figure below comes from one whole sign-off: `signoff run --release` on both configurations at commit caa2372, which leaves the figures in build/signoff/samux4/spec/values.csv and build/signoff/sha/spec/values.csv. samux4 ended SIGNOFF OPEN, with pad_overrange the one row not met, listed in signoff/pending and marked out of reach with its three recorded attempts, and the release bars passed. sha ended SIGNOFF PASS. The source column says what was simulated. "extracted" means that the sha runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. The stability and noise benches break the loop in a bench copy of the SHA's hold network (bench/sha_hold.inc), which a test keeps equal to the netlisted sha, so their figures are on the schematic. "model" means the error model (samux4/model.py) fed by block runs at the same corner, with the slice's capacitances read from its extracted netlist, and its transistor runs (channel 1's and channel 4's slots) use the extracted slice.
 
 Each corner carries its reference current, which every deck and command takes from the corner (the parameter iref), because an untrimmed reference built on a poly resistor follows the resistor corner.
 
@@ -51,7 +51,7 @@ The noise estimate runs at 85 C and the pad leakage at 85 C and 1.98 V at every 
 | stability_dm | at least 60 deg | 77.8 | 79.9 | 79.5 | 74.4 | stability | schematic copy |
 | stability_cm | at least 45 deg | 73.5 | 72.6 | 74 | 74.1 | stability | schematic copy |
 | startup | at most 20 mV | 1.44 | 1.07 | 1.06 | 2.09 | startup | extracted |
-| model_agreement | at most 50 uV | 15.7 | 4.98 | 14.3 | 20.1 | model | model, its transistor runs extracted |
+| model_agreement | at most 50 uV | 15.7 | 4.97 | 14.3 | 20.1 | model | model, its transistor runs extracted |
 | sequencer_bench | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_reset | at most 0 | 0 |  |  |  | seq_tb | RTL, phase_gen schematic |
 | sequencer_route | at most 0 | 0 |  |  |  | seq_flow | RTL through the flow |
@@ -69,8 +69,8 @@ The project's own rows come from the same run. pad_overrange is the one row not 
 | mux_charge | at most 2 mV | 1.22 | 0.732 | 0.87 | 1.61 | mux | extracted |
 | ch1_history | at most 50 uV | 0.287 | 8.45 | 27.8 | 0.0514 | frame | extracted |
 | overrange | at most 5 mV | 1.15 | 0.993 | 1.23 | 1.48 | overrange | extracted |
-| phase_p1p_lead | at least 0.5 ns | 1.17 | 1.71 | 1.73 | 0.907 | phases | schematic |
-| phase_enable_order | at least 0 ns | 0.3 | 0.429 | 0.432 | 0.241 | phases | schematic |
+| phase_p1p_lead | at least 0.5 ns | 1.17 | 1.72 | 1.73 | 0.908 | phases | schematic |
+| phase_enable_order | at least 0 ns | 0.301 | 0.43 | 0.432 | 0.241 | phases | schematic |
 | phase_nonoverlap | at least 0.1 ns | 1 | 1.56 | 1.45 | 0.739 | phases | schematic |
 | bank_mismatch_ch1 | at most 7 % |  | 3.03 (3 sigma) |  |  | mismatch | extracted |
 | bank_mismatch_ch4 | at most 7 % |  | 3.16 (3 sigma) |  |  | mismatch | extracted |
@@ -83,7 +83,7 @@ The project's own rows come from the same run. pad_overrange is the one row not 
 | wake_settling_ch2 | at most 250 uV |  |  | 37.9 | 0.0167 | modes | extracted |
 | wake_settling_ch3 | at most 250 uV |  |  | 46.3 | 0.0772 | modes | extracted |
 | wake_function | at most 5 mV |  |  | 0.983 | 1.07 | modes | extracted |
-| model_agreement_ch1 | at most 50 uV | 9.93 | 1.35 | 4.8 | 13.3 | model | model, its transistor runs extracted |
+| model_agreement_ch1 | at most 50 uV | 9.91 | 1.36 | 4.8 | 13.3 | model | model, its transistor runs extracted |
 | model_settling | at most 125 uV | 0.94 | 15 | 56.9 | 0.16 | model | model, its transistor runs extracted |
 
 The sha configuration judges the drawn slice alone. Its settling_slice row reads 0.4, 7.2, 25.9 and 0.1 uV at tt, ss_cold, ss_hot and ff_hot (extracted), with zero DRC errors in KLayout's and Magic's full rules and an LVS match (59 devices and 14 ports).
@@ -210,32 +210,32 @@ Each bench is a plain ngspice deck in `bench/`, except the three commands at the
 
 | bench | what it does | rows | CPU at tt |
 |---|---|---|---|
-| frame | the whole circuit with the sequencer in d_cosim from a supply ramp, converting from the first edge with ready high: a frame of distinct inputs, two alternating full-scale frames (the second judged), then one reference frame with every slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power, ch1_history | 133 s (release run at d76f522) |
+| frame | the whole circuit with the sequencer in d_cosim from a supply ramp, converting from the first edge with ready high: a frame of distinct inputs, two alternating full-scale frames (the second judged), then one reference frame with every slot extended by 400 ns by stopping the bench clock | function_tt, function, settling_ch1..4, power, ch1_history | 169 s (release run at caa2372) |
 | slice | the slice in channel 1's slot through a mux branch onto the load that a second slice left at the opposite full scale, against the slot extended by 400 ns (sha configuration) | settling_slice | 14 s (b4329ae) |
-| overrange | the whole circuit, channel 2's pins 1 V beyond the rails through 500 Ohm across the first hold after ready, then back in range | overrange | 95 s (release run at d76f522) |
+| overrange | the whole circuit, channel 2's pins 1 V beyond the rails through 500 Ohm across the first hold after ready, then back in range | overrange | 106 s (release run at caa2372) |
 | droop | one SHA held for 400 ns after settling, mux closed onto the load | droop | 14 s (b4329ae) |
 | noise | .noise of one SHA in hold with mux and load at channel 1's and channel 4's bias, plus 2kT/Cs | noise | 4 s (b4329ae) |
-| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load, from the operating point in track, and the bank's ratio error | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4, bank_mismatch_ch1, bank_mismatch_ch4 | 29 s a sample at ss_cold (release run at d76f522) |
+| mismatch | channel 1 and channel 4 slices with their bank outputs, mux branches and load, from the operating point in track, and the bank's ratio error | mismatch_ch1, mismatch_ch4, offset_ch1, offset_ch4, bank_mismatch_ch1, bank_mismatch_ch4 | 38 s a sample at ss_cold (release run at caa2372) |
 | pad | DC sweep of one pad from 0 V to the supply, pin capacitance, and the pin driven 1 V beyond either rail slowly and fast into a copy of the SHA's input switches | pad_leakage, pad_overrange | 3 s (b4329ae) |
 | stability | loop gain of the differential and common-mode loops in hold, with and without the load | stability_dm, stability_cm | 4 s (b4329ae) |
-| startup | the whole circuit with the sequencer from a 1 us supply ramp with every node at 0 V, common mode where channel 1's slot ends in the first hold after ready rises | startup | 51 s (release run at d76f522) |
-| standby | the whole circuit held in standby from power-up (every on and first low, trk high), supply power with the reference current over 1.0 to 1.5 us | standby_power | 16 s (release run at d76f522) |
-| channels | the whole circuit in track at tt with one to four channels switched on a microsecond apart after the power-up, supply power of each count | power_1ch, power_2ch, power_3ch | 48 s (release run at d76f522) |
-| modes | the whole circuit with the sequencer: a four-channel frame, 1 us of standby with channels = 0110 written during it, the first frame after the wake-up at the first ready edge, and a reference frame with both slots extended, at ss_hot and ff_hot | wake_settling_ch2, wake_settling_ch3, wake_function | 94 s at ss_hot (release run at d76f522) |
-| taper | bank and four SHAs, tapered and with every ratio at k1, currents taken once the bank's gate line has settled | taper_saving | 34 s (release run at d76f522) |
-| mux | on-resistance, and the load's step at the read behind an SHA in hold at full and half scale of both signs, then at both ends of the swing with en1 falling 100 ps before, with and 100 ps after en1b | mux_charge | 110 s (release run at d76f522) |
-| phases | the sequencer in d_cosim driving phase_gen's transistors, first hold after ready | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 47 s (release run at d76f522) |
+| startup | the whole circuit with the sequencer from a 1 us supply ramp with every node at 0 V, common mode where channel 1's slot ends in the first hold after ready rises | startup | 54 s (release run at caa2372) |
+| standby | the whole circuit held in standby from power-up (every on and first low, trk high), supply power with the reference current over 1.0 to 1.5 us | standby_power | 22 s (release run at caa2372) |
+| channels | the whole circuit in track at tt with one to four channels switched on a microsecond apart after the power-up, supply power of each count | power_1ch, power_2ch, power_3ch | 69 s (release run at caa2372) |
+| modes | the whole circuit with the sequencer: a four-channel frame, 1 us of standby with channels = 0110 written during it, the first frame after the wake-up at the first ready edge, and a reference frame with both slots extended, at ss_hot and ff_hot | wake_settling_ch2, wake_settling_ch3, wake_function | 138 s at ss_hot (release run at caa2372) |
+| taper | bank and four SHAs, tapered and with every ratio at k1, currents taken once the bank's gate line has settled | taper_saving | 36 s (release run at caa2372) |
+| mux | on-resistance, and the load's step at the read behind an SHA in hold at full and half scale of both signs, then at both ends of the swing with en1 falling 100 ps before, with and 100 ps after en1b | mux_charge | 119 s (release run at caa2372) |
+| phases | the sequencer in d_cosim driving phase_gen's transistors, first hold after ready | phase_p1p_lead, phase_enable_order, phase_nonoverlap | 32 s (release run at caa2372) |
 | ota_op | OTA operating point with the outputs at either end of the swing, biased from the bank at channel 1's and channel 2's ratios | ota_gain, ota_headroom | 2 s (b4329ae) |
-| bank | each output's ratio error and saturation margin with an OTA in hold on every output, with output 1 and then output 3 boosted, the switches' drop, compliance, the start from a 200 ns ramp, the gate line's move at a four-channel wake-up and the standby current | bank_ratio | 86 s (release run at d76f522) |
-| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transfer curve, pin capacitances, fold pole (fitted over an AC sweep) and input against output swing from the bank's own outputs, the mux's resistance at both ends of the swing and its capacitance, the mux charge at five levels behind an SHA in hold, .noise in hold at 85 C, channel 4's slot and channel 1's flip on transistors at their design ratios and two lower ones, each window from phase_gen's edges | model_agreement, model_agreement_ch1, model_settling, inl | 206 s (release run at d76f522) |
-| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases for the frame, the power-up, standby, the channel set and the boost's move, every non-empty set once, then seeded random converts, resets, standby and sets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, ending with a frame of channels 2 and 3, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | 82 s (release run at d76f522) |
-| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 and the bank's switch gates on on1 to on4 and first1 to first4 measured from their transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 415 s (release run at d76f522) |
+| bank | each output's ratio error and saturation margin with an OTA in hold on every output, with output 1 and then output 3 boosted, the switches' drop, compliance, the start from a 200 ns ramp, the gate line's move at a four-channel wake-up and the standby current | bank_ratio | 97 s (release run at caa2372) |
+| model | command (samux4/model_bench.py): the slice's capacitances from its extracted netlist with each MIM size and switch measured at the corner, the OTA's transfer curve, pin capacitances, fold pole (fitted over an AC sweep) and input against output swing from the bank's own outputs, the mux's resistance at both ends of the swing and its capacitance, the mux charge at five levels behind an SHA in hold, .noise in hold at 85 C, channel 4's slot and channel 1's flip on transistors at their design ratios and two lower ones, each window from phase_gen's edges | model_agreement, model_agreement_ch1, model_settling, inl | 279 s (release run at caa2372) |
+| seq_tb | command (bench/seq_tb.sh): seq in Icarus against a cycle reference written from its specification (directed cases for the frame, the power-up, standby, the channel set and the boost's move, every non-empty set once, then seeded random converts, resets, standby and sets, X and Z outputs counted from the first reset), then seq in d_cosim driving phase_gen's transistors while the same reference checks p1p, p1, p2 and en1 to en4 at mid-cycle, ending with a frame of channels 2 and 3, with a time limit on the co-simulation | sequencer_bench, sequencer_reset | 91 s (release run at caa2372) |
+| seq_flow | command (flow/seq/run.sh): the kit's stock OpenROAD flow (sky130hd, 100 MHz, slow and fast corners, 5% derate) on seq, with phase_gen's input capacitance on trk and sel1 to sel4 and the bank's switch gates on on1 to on4 and first1 to first4 measured from their transistors and set as output loads, then routing violations and worst slack at each corner | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 446 s (release run at caa2372) |
 
 The frame measurement (`samux4/frame.py`) reads the load 2 ns after each enable falls, and fails the run if overrun rises, if busy does not pulse once a frame, if a frame starts with ready low, if a reference slot did not last 400 ns longer than its judged slot, or if the load is not within 5 mV of the opposite full scale 1 ns before a judged slot opens. The modes measurement (`samux4/modes.py`) adds checks that standby lasted at least 900 ns, that the judged and reference frames ran channels 2 and 3 alone with on = 0110 and first = 0010, and that the judged frame started within 25 ns of ready rising. The over-range measurement (`samux4/overrange.py`) uses the same reads. Their tests are in `tests/`, together with tests that keep bench/sha_hold.inc equal to the netlisted sha and the slice bench's mux branch equal to outmux's.
 
 ## Faults
 
-Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each fails its row on the figure. All five are caught in the release runs above, where samux4's fault phase took 175 s.
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and each fails its row on the figure. All five are caught in the release runs above, where samux4's fault phase took 248 s.
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 samux4 is a four-channel sampled analog multiplexer in SKY130 for a shared 12-bit converter. Four flip-around SHAs sample their differential inputs together on a convert, and a transmission-gate mux then hands each held value to the converter's 1 pF a side in its own 90 ns slot, one frame every microsecond. A tapered bias bank gives channel 1 a mirror ratio of k1 = 14 and channels 2 to 4 a ratio of k2 = 9 of the reference current iref, because channel 1 must flip around and drive the load within its slot while the others have flipped already.
 
-Unless a table names another run, every figure here comes from the whole sign-off of both configurations at commit d76f522 and from the model bench of that run. The file is written by `make datasheet` (samux4/datasheet.py), so the generator is edited rather than this file.
+Unless a table names another run, every figure here comes from the whole sign-off of both configurations at commit caa2372 and from the model bench of that run. The file is written by `make datasheet` (samux4/datasheet.py), so the generator is edited rather than this file.
 
 ## Ports
 
@@ -63,7 +63,7 @@ seq counts clock cycles from the edge that samples a convert. With all four chan
 
 ![timing of one frame](timing.png)
 
-Edges of the first frame, in ns from the clock edge that samples convert, taken at half the supply (seq_tb at d76f522):
+Edges of the first frame, in ns from the clock edge that samples convert, taken at half the supply (seq_tb at caa2372):
 
 | signal | rises (ns) | falls (ns) |
 |---|---|---|
@@ -116,56 +116,56 @@ The corners carry their reference current, because an untrimmed reference built 
 | ss_hot | ss | 1.62 V | 85 C | high | 8.5 uA |
 | ff_hot | ff | 1.98 V | 85 C | low | 11.5 uA |
 
-Each row gives its least figure, its figure at tt and its greatest figure over the corners where it is judged, in the row's unit, all from the run at d76f522. Mismatch rows give the statistic that they judge, or their best and worst of the fixed-seed samples. The source column says what was simulated. Extracted means that the SHA runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. Schematic copy means the bench copy of the SHA's hold network (stability and noise break the loop there). Model means the error model fed by block runs at the same corner, and its transistor runs (channel 1's slot from p2 closing and channel 4's slot, at the design ratio and two lower ones) use the extracted slice. The noise row is an estimate from .noise plus 2kT/Cs, because ngspice has no periodic noise analysis.
+Each row gives its least figure, its figure at tt and its greatest figure over the corners where it is judged, in the row's unit, all from the run at caa2372. Mismatch rows give the statistic that they judge, or their best and worst of the fixed-seed samples. The source column says what was simulated. Extracted means that the SHA runs from its extracted layout in every channel while pad, bias_bank, outmux and phase_gen run from their schematics. Schematic copy means the bench copy of the SHA's hold network (stability and noise break the loop there). Model means the error model fed by block runs at the same corner, and its transistor runs (channel 1's slot from p2 closing and channel 4's slot, at the design ratio and two lower ones) use the extracted slice. The noise row is an estimate from .noise plus 2kT/Cs, because ngspice has no periodic noise analysis.
 
 | row | conditions | judged at | min | typ (tt) | max | limit | unit | source | run | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | worst \|read - input\| over the four channels, distinct inputs, read on the load after the mux opens, whole circuit on transistors | tt | 1.14 | 1.14 | 1.14 | at most 5 | mV | extracted | frame at d76f522 | met |
-| function | worst \|read - input\| over the four channels, distinct inputs, read on the load after the mux opens, whole circuit on transistors | every corner | 0.886 | 1.14 | 1.14 | at most 5 | mV | extracted | frame at d76f522 | met |
-| settling_ch1 | channel 1 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.09 | 0.432 | 35 | at most 250 | uV | extracted | frame at d76f522 | met |
-| settling_ch2 | channel 2 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.121 | 0.913 | 46.2 | at most 250 | uV | extracted | frame at d76f522 | met |
-| settling_ch3 | channel 3 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.108 | 0.805 | 45.7 | at most 250 | uV | extracted | frame at d76f522 | met |
-| settling_ch4 | channel 4 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.0409 | 0.558 | 45.7 | at most 250 | uV | extracted | frame at d76f522 | met |
-| droop | held output movement over 400 ns | ff_hot | 3e-05 | not judged at tt | 3e-05 | at most 125 | uV | extracted | droop at d76f522 | met |
-| noise | estimate: .noise of the hold configuration with its load plus sampled kT/C, input-referred, worst channel (at 85 C at every corner) | every corner | 120.9 | 126.6 | 132.5 | at most 150 | uV rms | schematic copy | noise at d76f522 | met |
-| mismatch_ch1 | channel 1 with its load, settling error in every one of 30 fixed-seed runs | ss_cold, 30 samples | 2.6 (best of 30) | not judged at tt | 17.9 (worst of 30) | at most 250 | uV | extracted | mismatch at d76f522 | met |
-| mismatch_ch4 | channel 4 with its load, settling error in every one of 30 fixed-seed runs | ss_cold, 30 samples | 4.8 (best of 30) | not judged at tt | 17.2 (worst of 30) | at most 250 | uV | extracted | mismatch at d76f522 | met |
-| offset_ch1 | output offset sigma of channel 1 before dark-frame correction | ss_cold, 30 samples | 2.28 (sigma) | not judged at tt | 2.28 (sigma) | at most 3 | mV | extracted | mismatch at d76f522 | met |
-| offset_ch4 | output offset sigma of channel 4 before dark-frame correction | ss_cold, 30 samples | 2.43 (sigma) | not judged at tt | 2.43 (sigma) | at most 3 | mV | extracted | mismatch at d76f522 | met |
-| pad_leakage | largest input current of one pad cell over inputs from 0 V to the supply, schematic (at 85 C and 1.98 V at every corner) | every corner | 0.0465 | 0.0465 | 0.0465 | at most 2 | nA | schematic | pad at d76f522 | met |
-| power | total supply power averaged over one 1 us conversion frame | tt | 2.58 | 2.58 | 2.58 | at most 6 | mW | extracted | frame at d76f522 | met |
-| stability_dm | phase margin of the SHA's differential loop in hold, with and without the converter load | every corner | 74.4 | 77.8 | 79.9 | at least 60 | deg | schematic copy | stability at d76f522 | met |
-| stability_cm | phase margin of the common-mode feedback loop in hold | every corner | 72.6 | 73.5 | 74.1 | at least 45 | deg | schematic copy | stability at d76f522 | met |
-| startup | output common mode against vcm at channel 1's read instant in the first hold after a supply ramp from 0 V | every corner | 1.06 | 1.44 | 2.09 | at most 20 | mV | extracted | startup at d76f522 | met |
-| model_agreement | \|model - transistors\| on channel 4's settling error | every corner | 4.98 | 15.7 | 20.1 | at most 50 | uV | model, its transistor runs extracted | model at d76f522 | met |
-| sequencer_bench | self-checking bench of the slot sequencer around its model | tt | 0 | 0 | 0 | at most 0 | count | RTL, phase_gen schematic | seq_tb at d76f522 | met |
-| sequencer_reset | outputs still unknown after reset, in Icarus | tt | 0 | 0 | 0 | at most 0 | count | RTL, phase_gen schematic | seq_tb at d76f522 | met |
-| sequencer_route | routing violations after the stock flow | tt | 0 | 0 | 0 | at most 0 | count | RTL through the flow | seq_flow at d76f522 | met |
-| sequencer_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | tt | 0.253 | 0.253 | 0.253 | at least 0 | ns | RTL through the flow | seq_flow at d76f522 | met |
-| sequencer_slack_fast | worst setup or hold slack at the fast corner with a 5% derate | tt | 0.132 | 0.132 | 0.132 | at least 0 | ns | RTL through the flow | seq_flow at d76f522 | met |
-| taper_saving (stretch) | supply current of the tapered bank and its OTAs against every channel at channel 1's ratio | every corner | 73.5 | 73.5 | 73.5 | at most 85 | % | extracted | taper at d76f522 | met |
-| inl (stretch) | worst channel INL at 12 bits, from the OTA's measured gain against output swing | every corner | 0.287 | 0.354 | 0.478 | at most 0.5 | LSB | model, its transistor runs extracted | model at d76f522 | met |
-| pad_overrange | largest voltage across any terminal pair or well junction of the SHA's input switches (LVT, thin oxide), core of one pad driven by its pin 1 V past either rail through 500 Ohm, in track and in hold, 2 us ramps and 1 ns edges; 1.95 V is the top of the kit's stated operating range for its 1.8 V NMOS and PMOS (SKY130 PDK documentation, Device Details, 1.8V low-VT NMOS FET and 1.8V low-VT PMOS FET, Operating Voltages where SPICE models are valid) | every corner | 2385.2 | 2673.7 | 2746.6 | at most 1950 | mV | schematic | pad at d76f522 | not met, pending, out of reach after 3 attempts |
-| bank_ratio | largest error of a bank output current against its ratio times iref, every output loaded by an OTA's bias input in hold (outputs 1 to 4, k1 and k2 from the bank's ratios) | every corner | 0.00631 | 0.00631 | 0.0762 | at most 1 | % | schematic | bank at d76f522 | met |
-| mux_charge | load step from 1 ns before an enable falls to the read 2 ns after, behind an SHA in hold, full and half scale of both signs, worst over en falling with phase_gen's own skew and 100 ps before, with and 100 ps after enb rises | every corner | 0.732 | 1.22 | 1.61 | at most 2 | mV | extracted | mux at d76f522 | met |
-| ch1_history | channel 1's read in the frame after distinct inputs against its read in the judged frame, the same full-scale input on channel 1 while the load starts from channel 4's value at the same sign and at the opposite sign | every corner | 0.0514 | 0.287 | 27.8 | at most 50 | uV | extracted | frame at d76f522 | met |
-| overrange | worst \|read - input\| of channels 1, 3 and 4 in a frame whose hold has channel 2's sources 1 V beyond the rails through 500 Ohm (inp above vdd, inn below ground, clamps conducting), and of channel 2 in the next frame, whole circuit on transistors | every corner | 0.993 | 1.15 | 1.48 | at most 5 | mV | extracted | overrange at d76f522 | met |
-| phase_p1p_lead | p1p opens at least 0.5 ns before p1, so its charge is signal independent | every corner | 0.907 | 1.17 | 1.73 | at least 0.5 | ns | schematic | phases at d76f522 | met |
-| phase_enable_order | channel 1's mux branch closes only after p2 has closed, so it never meets an SHA in track | every corner | 0.241 | 0.3 | 0.432 | at least 0 | ns | schematic | phases at d76f522 | met |
-| phase_nonoverlap | p1 and p2 never overlap, at hold start and at track start | every corner | 0.739 | 1 | 1.56 | at least 0.1 | ns | schematic | phases at d76f522 | met |
-| bank_mismatch_ch1 | 3-sigma ratio error of the bank's output 1 against the current at the iref pin, 30 fixed-seed samples, with the OTAs as its load | ss_cold, 30 samples | -3.03 (mean - 3 sigma) | not judged at tt | 2.68 (mean + 3 sigma) | at most 7 | % | extracted | mismatch at d76f522 | met |
-| bank_mismatch_ch4 | 3-sigma ratio error of the bank's output 4 against the current at the iref pin, 30 fixed-seed samples, with the OTAs as its load | ss_cold, 30 samples | -3.16 (mean - 3 sigma) | not judged at tt | 2.91 (mean + 3 sigma) | at most 7 | % | extracted | mismatch at d76f522 | met |
-| ota_gain | OTA differential DC gain with the outputs at either end of the swing (1.05 V and 0.55 V), biased from the bank at channel 1's ratio and at channel 2's | every corner | 61 | 67.6 | 67.6 | at least 60 | dB | schematic | ota_op at d76f522 | met |
-| ota_headroom | least Vds - Vdsat of the OTA's signal devices with the outputs at the ends of the swing (1.05 V and 0.55 V), biased from the bank at channel 1's ratio and at channel 2's | every corner | 66 | 74.5 | 75.8 | at least 50 | mV | schematic | ota_op at d76f522 | met |
-| standby_power | supply power of the whole circuit in standby (every on and first low, trk high), the reference current counted, averaged over 1.0 to 1.5 us of a transient from a supply ramp | every corner | 21.1 | 27.5 | 42.8 | at most 50 | uW | schematic | standby at d76f522 | met |
-| power_1ch | supply power in track with channel 1 on and boosted, channels 2 to 4 off, averaged over 400 ns after its wake-up | tt | 0.896 | 0.896 | 0.896 | at most 6 | mW | schematic | channels at d76f522 | met |
-| power_2ch | supply power in track with channels 1 and 2 on, averaged over 400 ns after the wake-up | tt | 1.45 | 1.45 | 1.45 | at most 6 | mW | schematic | channels at d76f522 | met |
-| power_3ch | supply power in track with channels 1 to 3 on, averaged over 400 ns after the wake-up | tt | 2.01 | 2.01 | 2.01 | at most 6 | mW | schematic | channels at d76f522 | met |
-| wake_settling_ch2 | channel 2's read in the first frame after 1 us of standby, read first with the boost, against the same slot extended by 400 ns; channels = 0110 written during standby after a four-channel frame, the convert at the first ready edge, whole circuit on transistors | ss_hot, ff_hot | 0.0167 | not judged at tt | 37.9 | at most 250 | uV | schematic | modes at d76f522 | met |
-| wake_settling_ch3 | channel 3's read in the same frame, second and without the boost, against its slot extended by 400 ns | ss_hot, ff_hot | 0.0772 | not judged at tt | 46.3 | at most 250 | uV | schematic | modes at d76f522 | met |
-| wake_function | worst \|read - input\| of channels 2 and 3 in the first frame after standby | ss_hot, ff_hot | 0.983 | not judged at tt | 1.07 | at most 5 | mV | schematic | modes at d76f522 | met |
-| model_agreement_ch1 | \|model - transistors\| on channel 1's settling error, its flip from track at k1 and at two lower ratios where the transistors read 25 to 250 uV, each window from phase_gen's edges | every corner | 1.35 | 9.93 | 13.3 | at most 50 | uV | model, its transistor runs extracted | model at d76f522 | met |
-| model_settling | worst channel's settling error at its read predicted by the model from block runs, slice extracted | every corner | 0.16 | 0.94 | 56.9 | at most 125 | uV | model, its transistor runs extracted | model at d76f522 | met |
+| function_tt | worst \|read - input\| over the four channels, distinct inputs, read on the load after the mux opens, whole circuit on transistors | tt | 1.14 | 1.14 | 1.14 | at most 5 | mV | extracted | frame at caa2372 | met |
+| function | worst \|read - input\| over the four channels, distinct inputs, read on the load after the mux opens, whole circuit on transistors | every corner | 0.886 | 1.14 | 1.14 | at most 5 | mV | extracted | frame at caa2372 | met |
+| settling_ch1 | channel 1 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.09 | 0.432 | 35 | at most 250 | uV | extracted | frame at caa2372 | met |
+| settling_ch2 | channel 2 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.121 | 0.913 | 46.2 | at most 250 | uV | extracted | frame at caa2372 | met |
+| settling_ch3 | channel 3 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.108 | 0.805 | 45.7 | at most 250 | uV | extracted | frame at caa2372 | met |
+| settling_ch4 | channel 4 read through the mux, alternating full-scale inputs, against its slot extended by 400 ns | every corner | 0.0409 | 0.558 | 45.7 | at most 250 | uV | extracted | frame at caa2372 | met |
+| droop | held output movement over 400 ns | ff_hot | 3e-05 | not judged at tt | 3e-05 | at most 125 | uV | extracted | droop at caa2372 | met |
+| noise | estimate: .noise of the hold configuration with its load plus sampled kT/C, input-referred, worst channel (at 85 C at every corner) | every corner | 120.9 | 126.6 | 132.5 | at most 150 | uV rms | schematic copy | noise at caa2372 | met |
+| mismatch_ch1 | channel 1 with its load, settling error in every one of 30 fixed-seed runs | ss_cold, 30 samples | 2.6 (best of 30) | not judged at tt | 17.9 (worst of 30) | at most 250 | uV | extracted | mismatch at caa2372 | met |
+| mismatch_ch4 | channel 4 with its load, settling error in every one of 30 fixed-seed runs | ss_cold, 30 samples | 4.8 (best of 30) | not judged at tt | 17.2 (worst of 30) | at most 250 | uV | extracted | mismatch at caa2372 | met |
+| offset_ch1 | output offset sigma of channel 1 before dark-frame correction | ss_cold, 30 samples | 2.28 (sigma) | not judged at tt | 2.28 (sigma) | at most 3 | mV | extracted | mismatch at caa2372 | met |
+| offset_ch4 | output offset sigma of channel 4 before dark-frame correction | ss_cold, 30 samples | 2.43 (sigma) | not judged at tt | 2.43 (sigma) | at most 3 | mV | extracted | mismatch at caa2372 | met |
+| pad_leakage | largest input current of one pad cell over inputs from 0 V to the supply, schematic (at 85 C and 1.98 V at every corner) | every corner | 0.0465 | 0.0465 | 0.0465 | at most 2 | nA | schematic | pad at caa2372 | met |
+| power | total supply power averaged over one 1 us conversion frame | tt | 2.58 | 2.58 | 2.58 | at most 6 | mW | extracted | frame at caa2372 | met |
+| stability_dm | phase margin of the SHA's differential loop in hold, with and without the converter load | every corner | 74.4 | 77.8 | 79.9 | at least 60 | deg | schematic copy | stability at caa2372 | met |
+| stability_cm | phase margin of the common-mode feedback loop in hold | every corner | 72.6 | 73.5 | 74.1 | at least 45 | deg | schematic copy | stability at caa2372 | met |
+| startup | output common mode against vcm at channel 1's read instant in the first hold after a supply ramp from 0 V | every corner | 1.06 | 1.44 | 2.09 | at most 20 | mV | extracted | startup at caa2372 | met |
+| model_agreement | \|model - transistors\| on channel 4's settling error | every corner | 4.97 | 15.7 | 20.1 | at most 50 | uV | model, its transistor runs extracted | model at caa2372 | met |
+| sequencer_bench | self-checking bench of the slot sequencer around its model | tt | 0 | 0 | 0 | at most 0 | count | RTL, phase_gen schematic | seq_tb at caa2372 | met |
+| sequencer_reset | outputs still unknown after reset, in Icarus | tt | 0 | 0 | 0 | at most 0 | count | RTL, phase_gen schematic | seq_tb at caa2372 | met |
+| sequencer_route | routing violations after the stock flow | tt | 0 | 0 | 0 | at most 0 | count | RTL through the flow | seq_flow at caa2372 | met |
+| sequencer_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | tt | 0.253 | 0.253 | 0.253 | at least 0 | ns | RTL through the flow | seq_flow at caa2372 | met |
+| sequencer_slack_fast | worst setup or hold slack at the fast corner with a 5% derate | tt | 0.132 | 0.132 | 0.132 | at least 0 | ns | RTL through the flow | seq_flow at caa2372 | met |
+| taper_saving (stretch) | supply current of the tapered bank and its OTAs against every channel at channel 1's ratio | every corner | 73.5 | 73.5 | 73.5 | at most 85 | % | extracted | taper at caa2372 | met |
+| inl (stretch) | worst channel INL at 12 bits, from the OTA's measured gain against output swing | every corner | 0.287 | 0.354 | 0.478 | at most 0.5 | LSB | model, its transistor runs extracted | model at caa2372 | met |
+| pad_overrange | largest voltage across any terminal pair or well junction of the SHA's input switches (LVT, thin oxide), core of one pad driven by its pin 1 V past either rail through 500 Ohm, in track and in hold, 2 us ramps and 1 ns edges; 1.95 V is the top of the kit's stated operating range for its 1.8 V NMOS and PMOS (SKY130 PDK documentation, Device Details, 1.8V low-VT NMOS FET and 1.8V low-VT PMOS FET, Operating Voltages where SPICE models are valid) | every corner | 2385.2 | 2673.7 | 2746.6 | at most 1950 | mV | schematic | pad at caa2372 | not met, pending, out of reach after 3 attempts |
+| bank_ratio | largest error of a bank output current against its ratio times iref, every output loaded by an OTA's bias input in hold (outputs 1 to 4, k1 and k2 from the bank's ratios) | every corner | 0.00631 | 0.00631 | 0.0762 | at most 1 | % | schematic | bank at caa2372 | met |
+| mux_charge | load step from 1 ns before an enable falls to the read 2 ns after, behind an SHA in hold, full and half scale of both signs, worst over en falling with phase_gen's own skew and 100 ps before, with and 100 ps after enb rises | every corner | 0.732 | 1.22 | 1.61 | at most 2 | mV | extracted | mux at caa2372 | met |
+| ch1_history | channel 1's read in the frame after distinct inputs against its read in the judged frame, the same full-scale input on channel 1 while the load starts from channel 4's value at the same sign and at the opposite sign | every corner | 0.0514 | 0.287 | 27.8 | at most 50 | uV | extracted | frame at caa2372 | met |
+| overrange | worst \|read - input\| of channels 1, 3 and 4 in a frame whose hold has channel 2's sources 1 V beyond the rails through 500 Ohm (inp above vdd, inn below ground, clamps conducting), and of channel 2 in the next frame, whole circuit on transistors | every corner | 0.993 | 1.15 | 1.48 | at most 5 | mV | extracted | overrange at caa2372 | met |
+| phase_p1p_lead | p1p opens at least 0.5 ns before p1, so its charge is signal independent | every corner | 0.908 | 1.17 | 1.73 | at least 0.5 | ns | schematic | phases at caa2372 | met |
+| phase_enable_order | channel 1's mux branch closes only after p2 has closed, so it never meets an SHA in track | every corner | 0.241 | 0.301 | 0.432 | at least 0 | ns | schematic | phases at caa2372 | met |
+| phase_nonoverlap | p1 and p2 never overlap, at hold start and at track start | every corner | 0.739 | 1 | 1.56 | at least 0.1 | ns | schematic | phases at caa2372 | met |
+| bank_mismatch_ch1 | 3-sigma ratio error of the bank's output 1 against the current at the iref pin, 30 fixed-seed samples, with the OTAs as its load | ss_cold, 30 samples | -3.03 (mean - 3 sigma) | not judged at tt | 2.68 (mean + 3 sigma) | at most 7 | % | extracted | mismatch at caa2372 | met |
+| bank_mismatch_ch4 | 3-sigma ratio error of the bank's output 4 against the current at the iref pin, 30 fixed-seed samples, with the OTAs as its load | ss_cold, 30 samples | -3.16 (mean - 3 sigma) | not judged at tt | 2.91 (mean + 3 sigma) | at most 7 | % | extracted | mismatch at caa2372 | met |
+| ota_gain | OTA differential DC gain with the outputs at either end of the swing (1.05 V and 0.55 V), biased from the bank at channel 1's ratio and at channel 2's | every corner | 61 | 67.6 | 67.6 | at least 60 | dB | schematic | ota_op at caa2372 | met |
+| ota_headroom | least Vds - Vdsat of the OTA's signal devices with the outputs at the ends of the swing (1.05 V and 0.55 V), biased from the bank at channel 1's ratio and at channel 2's | every corner | 66 | 74.5 | 75.8 | at least 50 | mV | schematic | ota_op at caa2372 | met |
+| standby_power | supply power of the whole circuit in standby (every on and first low, trk high), the reference current counted, averaged over 1.0 to 1.5 us of a transient from a supply ramp | every corner | 21.1 | 27.5 | 42.8 | at most 50 | uW | schematic | standby at caa2372 | met |
+| power_1ch | supply power in track with channel 1 on and boosted, channels 2 to 4 off, averaged over 400 ns after its wake-up | tt | 0.896 | 0.896 | 0.896 | at most 6 | mW | schematic | channels at caa2372 | met |
+| power_2ch | supply power in track with channels 1 and 2 on, averaged over 400 ns after the wake-up | tt | 1.45 | 1.45 | 1.45 | at most 6 | mW | schematic | channels at caa2372 | met |
+| power_3ch | supply power in track with channels 1 to 3 on, averaged over 400 ns after the wake-up | tt | 2.01 | 2.01 | 2.01 | at most 6 | mW | schematic | channels at caa2372 | met |
+| wake_settling_ch2 | channel 2's read in the first frame after 1 us of standby, read first with the boost, against the same slot extended by 400 ns; channels = 0110 written during standby after a four-channel frame, the convert at the first ready edge, whole circuit on transistors | ss_hot, ff_hot | 0.0167 | not judged at tt | 37.9 | at most 250 | uV | schematic | modes at caa2372 | met |
+| wake_settling_ch3 | channel 3's read in the same frame, second and without the boost, against its slot extended by 400 ns | ss_hot, ff_hot | 0.0772 | not judged at tt | 46.3 | at most 250 | uV | schematic | modes at caa2372 | met |
+| wake_function | worst \|read - input\| of channels 2 and 3 in the first frame after standby | ss_hot, ff_hot | 0.983 | not judged at tt | 1.07 | at most 5 | mV | schematic | modes at caa2372 | met |
+| model_agreement_ch1 | \|model - transistors\| on channel 1's settling error, its flip from track at k1 and at two lower ratios where the transistors read 25 to 250 uV, each window from phase_gen's edges | every corner | 1.36 | 9.91 | 13.3 | at most 50 | uV | model, its transistor runs extracted | model at caa2372 | met |
+| model_settling | worst channel's settling error at its read predicted by the model from block runs, slice extracted | every corner | 0.16 | 0.94 | 56.9 | at most 125 | uV | model, its transistor runs extracted | model at caa2372 | met |
 
 Not met, and listed in signoff/pending with the attempts made: pad_overrange.
 
@@ -179,11 +179,11 @@ The drawn slice has its own configuration (sha), which judges the slice alone on
 
 | row | conditions | judged at | min | typ (tt) | max | limit | unit | source | run | status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| settling_slice | the extracted SHA slice in channel 1's slot: read through its mux branch onto the 1 pF-a-side load left at the opposite full scale, against the same slot extended by 400 ns | every corner | 0.1 | 0.4 | 25.9 | at most 250 | uV | extracted | slice at d76f522 | met |
+| settling_slice | the extracted SHA slice in channel 1's slot: read through its mux branch onto the 1 pF-a-side load left at the opposite full scale, against the same slot extended by 400 ns | every corner | 0.1 | 0.4 | 25.9 | at most 250 | uV | extracted | slice at caa2372 | met |
 
 ## Electrical characteristics
 
-Input pins, from the pad bench (schematic) at d76f522. The pin capacitance is taken at 1 MHz, and the leakage is the largest input current over inputs from 0 V to the supply.
+Input pins, from the pad bench (schematic) at caa2372. The pin capacitance is taken at 1 MHz, and the leakage is the largest input current over inputs from 0 V to the supply.
 
 | corner | pin capacitance | leakage at the corner | leakage at 85 C and 1.98 V |
 |---|---|---|---|
@@ -192,7 +192,7 @@ Input pins, from the pad bench (schematic) at d76f522. The pin capacitance is ta
 | ss_hot | 170 fF | 0.0461 nA | 0.0465 nA |
 | ff_hot | 125 fF | 0.0465 nA | 0.0465 nA |
 
-Mux on-resistance of one branch, each side, with its enable high and 1 uA through it. The ends of the swing come from the model bench's mux run, and the largest over the swing from the mux bench's sweep, both on outmux's schematic at d76f522.
+Mux on-resistance of one branch, each side, with its enable high and 1 uA through it. The ends of the swing come from the model bench's mux run, and the largest over the swing from the mux bench's sweep, both on outmux's schematic at caa2372.
 
 | corner | at 1.05 V (top of the swing) | at 0.55 V (bottom) | largest over the swing, mux bench |
 |---|---|---|---|
@@ -201,7 +201,7 @@ Mux on-resistance of one branch, each side, with its enable high and 1 uA throug
 | ss_hot | 649 Ohm | 377 Ohm | 798 Ohm |
 | ff_hot | 233 Ohm | 178 Ohm | 233 Ohm |
 
-Supply power, averaged over the judged 1 us frame of the frame bench (extracted slice, at d76f522). Only the figure at tt is a row.
+Supply power, averaged over the judged 1 us frame of the frame bench (extracted slice, at caa2372). Only the figure at tt is a row.
 
 | corner | supply | power |
 |---|---|---|
@@ -216,7 +216,7 @@ seq takes standby and the channel set at every edge between frames, and a conver
 
 ready is low for 250 cycles (2.5 us) after reset, low in standby, and low for 100 cycles (1 us) after any change of on or first. A convert while ready is low is refused and sets overrun. The power-up count covers the bank's start from a supply ramp at the slowest corner, and the wake-up count covers the bank's and the OTAs' return after standby.
 
-Standby power of the whole circuit (standby bench, reference current counted), and the bank's start from a 200 ns supply ramp and its four-channel wake-up (bank bench, schematic), at d76f522. The start and wake-up run until every output is within 1% of its settled current.
+Standby power of the whole circuit (standby bench, reference current counted), and the bank's start from a 200 ns supply ramp and its four-channel wake-up (bank bench, schematic), at caa2372. The start and wake-up run until every output is within 1% of its settled current.
 
 | corner | iref | standby power | bank start | bank wake-up | gate line move |
 |---|---|---|---|---|---|
@@ -225,7 +225,7 @@ Standby power of the whole circuit (standby bench, reference current counted), a
 | ss_hot | 8.5 uA | 21.7 uW | 1.38 us | 0.55 us | 84 mV |
 | ff_hot | 11.5 uA | 42.8 uW | 0.92 us | 0.39 us | 96 mV |
 
-The first frame after standby is judged by the modes bench. A four-channel frame leaves channel 4's value on the load, 1 us of standby follows, during which channels becomes 0110, and the convert comes at the first edge with ready high. Channel 2 is read first with the boost and channel 3 second, each against the same slot extended by 400 ns in the next frame. The bench runs at the slowest corner and the leakiest one, because each run costs minutes of a core and the frame bench covers tt and ss_cold with the same circuit (whole circuit, slice extracted, at d76f522).
+The first frame after standby is judged by the modes bench. A four-channel frame leaves channel 4's value on the load, 1 us of standby follows, during which channels becomes 0110, and the convert comes at the first edge with ready high. Channel 2 is read first with the boost and channel 3 second, each against the same slot extended by 400 ns in the next frame. The bench runs at the slowest corner and the leakiest one, because each run costs minutes of a core and the frame bench covers tt and ss_cold with the same circuit (whole circuit, slice extracted, at caa2372).
 
 | corner | ready after standby ends | channel 2 settling | channel 3 settling | worst static error |
 |---|---|---|---|---|
@@ -234,7 +234,7 @@ The first frame after standby is judged by the modes bench. A four-channel frame
 
 ![first frame after standby at ss_hot](modes.png)
 
-Supply power with fewer channels on, in track with each count held after its wake-up (channels bench, tt, at d76f522). The four-channel frame's own power is in the power row.
+Supply power with fewer channels on, in track with each count held after its wake-up (channels bench, tt, at caa2372). The four-channel frame's own power is in the power row.
 
 | channels on | power in track at tt |
 |---|---|
@@ -245,7 +245,7 @@ Supply power with fewer channels on, in track with each count held after its wak
 
 ## Model
 
-The model (samux4/model.py) splits each slot into slewing at the OTA's measured transfer curve, linear settling with its measured transconductance and fold pole, and the charge that the load shares with the SHA output when the enable closes (kickback). The feedback factor and the capacitances come from the extracted slice, and the mux resistance at the top and the bottom of the swing sits between each side of the SHA and the converter. Every table in this section comes from the model bench of the run at d76f522, whose block runs use the extracted slice. The model's parameters at the design ratios are:
+The model (samux4/model.py) splits each slot into slewing at the OTA's measured transfer curve, linear settling with its measured transconductance and fold pole, and the charge that the load shares with the SHA output when the enable closes (kickback). The feedback factor and the capacitances come from the extracted slice, and the mux resistance at the top and the bottom of the swing sits between each side of the SHA and the converter. Every table in this section comes from the model bench of the run at caa2372, whose block runs use the extracted slice. The model's parameters at the design ratios are:
 
 | corner | feedback factor | Cs | self capacitance | load | OTA gm, channel 1 | OTA gm, channels 2 to 4 |
 |---|---|---|---|---|---|---|
@@ -269,7 +269,7 @@ The model is checked against channel 1's and channel 4's slots on transistors, a
 |---|---|---|---|---|---|
 | tt | 1 | 14 (design) | 0.1 uV | 0.4 uV | -0.4 uV |
 | tt | 1 | 9.5 | 38.5 uV | 33.3 uV | +5.2 uV |
-| tt | 1 | 9 | 72.9 uV | 62.9 uV | +9.9 uV |
+| tt | 1 | 9 | 72.8 uV | 62.9 uV | +9.9 uV |
 | tt | 4 | 9 (design) | 0.9 uV | 1.0 uV | -0.1 uV |
 | tt | 4 | 6.25 | 42.4 uV | 34.1 uV | +8.3 uV |
 | tt | 4 | 5.75 | 83.8 uV | 68.1 uV | +15.7 uV |
@@ -277,7 +277,7 @@ The model is checked against channel 1's and channel 4's slots on transistors, a
 | ss_cold | 1 | 12.5 | 40.7 uV | 41.7 uV | -1.0 uV |
 | ss_cold | 1 | 11.75 | 82.4 uV | 83.8 uV | -1.4 uV |
 | ss_cold | 4 | 9 (design) | 15.0 uV | 14.0 uV | +1.0 uV |
-| ss_cold | 4 | 8 | 41.4 uV | 38.7 uV | +2.7 uV |
+| ss_cold | 4 | 8 | 41.4 uV | 38.7 uV | +2.6 uV |
 | ss_cold | 4 | 7.25 | 89.7 uV | 84.7 uV | +5.0 uV |
 | ss_hot | 1 | 14 (design) | 39.1 uV | 37.8 uV | +1.3 uV |
 | ss_hot | 1 | 13.5 | 57.9 uV | 55.1 uV | +2.8 uV |
@@ -286,7 +286,7 @@ The model is checked against channel 1's and channel 4's slots on transistors, a
 | ss_hot | 4 | 8.5 | 88.0 uV | 76.0 uV | +12.0 uV |
 | ss_hot | 4 | 8.25 | 109.5 uV | 95.1 uV | +14.3 uV |
 | ff_hot | 1 | 14 (design) | 0.1 uV | 0.1 uV | -0.0 uV |
-| ff_hot | 1 | 7.5 | 47.3 uV | 38.4 uV | +8.9 uV |
+| ff_hot | 1 | 7.5 | 47.2 uV | 38.4 uV | +8.9 uV |
 | ff_hot | 1 | 7.25 | 70.7 uV | 57.3 uV | +13.3 uV |
 | ff_hot | 4 | 9 (design) | 0.2 uV | 0.1 uV | +0.0 uV |
 | ff_hot | 4 | 5.25 | 41.4 uV | 32.0 uV | +9.3 uV |
@@ -310,14 +310,14 @@ The settling budget splits the read's error into its parts, signed, in uV. Slewi
 | tt | 2 | 7.6 | -0.50 | +0.00 | -0.50 | -0.67 | +0.23 | -0.94 |
 | tt | 3 | 7.6 | -0.50 | +0.00 | -0.50 | -0.67 | +0.23 | -0.94 |
 | tt | 4 | 7.6 | -0.50 | +0.00 | -0.50 | -0.67 | +0.23 | -0.94 |
-| ss_cold | 1 | 28.7 | -10.00 | -0.35 | -10.35 | -0.09 | +0.08 | -10.36 |
-| ss_cold | 2 | 9.8 | -6.47 | +0.00 | -6.47 | -8.62 | +0.08 | -15.02 |
+| ss_cold | 1 | 28.7 | -10.01 | -0.35 | -10.35 | -0.09 | +0.08 | -10.36 |
+| ss_cold | 2 | 9.8 | -6.47 | +0.00 | -6.47 | -8.63 | +0.08 | -15.02 |
 | ss_cold | 3 | 9.8 | -6.47 | +0.00 | -6.47 | -8.63 | +0.08 | -15.02 |
 | ss_cold | 4 | 9.8 | -6.47 | +0.00 | -6.47 | -8.62 | +0.08 | -15.02 |
-| ss_hot | 1 | 27.9 | -36.36 | -2.37 | -38.73 | -0.61 | +0.23 | -39.12 |
-| ss_hot | 2 | 8.7 | -20.54 | +0.00 | -20.54 | -36.50 | +0.23 | -56.82 |
-| ss_hot | 3 | 8.7 | -20.56 | +0.00 | -20.56 | -36.54 | +0.23 | -56.88 |
-| ss_hot | 4 | 8.7 | -20.56 | +0.00 | -20.56 | -36.54 | +0.23 | -56.88 |
+| ss_hot | 1 | 27.9 | -36.36 | -2.37 | -38.73 | -0.61 | +0.23 | -39.11 |
+| ss_hot | 2 | 8.7 | -20.54 | +0.00 | -20.54 | -36.50 | +0.23 | -56.81 |
+| ss_hot | 3 | 8.7 | -20.56 | +0.00 | -20.56 | -36.54 | +0.23 | -56.87 |
+| ss_hot | 4 | 8.7 | -20.56 | +0.00 | -20.56 | -36.54 | +0.23 | -56.87 |
 | ff_hot | 1 | 16.7 | -0.00 | -0.00 | -0.00 | -0.00 | -0.07 | -0.07 |
 | ff_hot | 2 | 5.5 | -0.04 | +0.00 | -0.04 | -0.06 | -0.07 | -0.16 |
 | ff_hot | 3 | 5.5 | -0.04 | +0.00 | -0.04 | -0.06 | -0.07 | -0.16 |
@@ -329,7 +329,7 @@ Gain error and the mux charge at the read are static errors. They move every rea
 |---|---|---|---|
 | tt | 0.190 mV | 0.206 mV | -0.938 mV |
 | ss_cold | 0.223 mV | 0.244 mV | -0.632 mV |
-| ss_hot | 0.271 mV | 0.248 mV | -0.674 mV |
+| ss_hot | 0.271 mV | 0.249 mV | -0.674 mV |
 | ff_hot | 0.197 mV | 0.201 mV | -0.876 mV |
 
 The INL at 12 bits comes from the OTA's gain error against the output swing and from the mux charge against the level, each from its end-point line, in LSB. The stretch row inl is the larger sum.
@@ -381,12 +381,12 @@ A channel set of N channels reads its lowest channel first, in slot 1 with the b
 | bank | power at tt | tapered bank and OTAs against every channel at k1 | run |
 |---|---|---|---|
 | k1 = 10, k2 = 6 | 1.80 mW | 70.7 % | `make signoff` at 2df9def |
-| k1 = 14, k2 = 9 | 2.58 mW | 73.5 % | sign-off at d76f522 |
+| k1 = 14, k2 = 9 | 2.58 mW | 73.5 % | sign-off at caa2372 |
 
 ![settling against bias](settling_bias.png)
 
 ## Layout
 
-The slice (OTA, CMFB, Cs array, Co and switches) is drawn by layout/sha.tcl in Magic. It measures 398.2 um by 157.8 um, 62,834 um2, the bounding box of the top cell of build/layout/sha.gds from the tree at d76f522-dirty, while the figures come from the run at d76f522.
+The slice (OTA, CMFB, Cs array, Co and switches) is drawn by layout/sha.tcl in Magic. It measures 398.2 um by 157.8 um, 62,834 um2, the bounding box of the top cell of build/layout/sha.gds from the same commit as the run.
 
 ![slice layout](sha_layout.png)
