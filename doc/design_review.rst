@@ -469,8 +469,9 @@ run named in the README.
        breakpoints a period and took the frame bench at tt from 546 s to
        about 130 s (design note cosim-clock-inside). The mismatch bench
        starts from its operating point.
-     - The clean-clone CI run that the README names, with its time and its
-       core-minutes.
+     - The clean-clone CI run at ``1c13ae0``: 15.7 minutes on 8 cores, and
+       samux4's run folders add up to 79.3 minutes of a core (the modes
+       bench 3.5 of them, standby 1.0).
    * - R39
      - pad_overrange cannot be met, because the supply alone is 1.98 V at
        ff_hot, and an unmet row blocks a release.

@@ -148,7 +148,7 @@ The project needs `signoff`, the project's sign-off command, together with ngspi
 | `make layout-png` | redraws doc/sha_layout.png from the GDS |
 | `signoff sim signoff/samux4.toml BENCH --corner tt` | one bench at one corner, while designing |
 
-Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. `.ci/run` in a clean clone at commit 367ee40, at a path with capital letters, with an empty HOME and a read-only shared folder beside it, took 22.6 minutes on 8 cores (134 CPU minutes). It passed all 157 tests, ended SIGNOFF OPEN for samux4 (pad_overrange, out of reach and listed in signoff/pending) and SIGNOFF PASS for sha, and caught every planted fault. samux4's spec check took 955 s and its fault run 343 s, and its run folders add up to 122.6 minutes of a core, the frame bench 41.9 of them and the model 13.9. An earlier clean-clone run at 197aad1 took 24.2 minutes with 115.6 core-minutes, so the sum moves by several minutes with the machine's load. Each run draws and extracts the slice afresh. `signoff run --release` at f0edd72, which differs from 197aad1 only in the datasheet's text and the documents, passed its release bars on both configurations, with samux4 OPEN on the out-of-reach row alone.
+Python 3 with numpy, scipy, matplotlib and pytest is needed (`requirements.txt`). CI runs `.ci/run`, which installs these and calls `make check`. `.ci/run` in a clean clone at commit 1c13ae0, at a path with capital letters, with an empty HOME and a read-only shared folder beside it, took 15.7 minutes on 8 cores. It passed all 236 tests, ended SIGNOFF OPEN for samux4 (pad_overrange, out of reach and listed in signoff/pending) and SIGNOFF PASS for sha, and caught every planted fault. samux4's spec check took 666 s and its fault run 202 s, and its run folders add up to 79.3 minutes of a core (mismatch 17.2, model 16.5, frame 10.6, seq_flow 5.9, mux 5.2, overrange 5.0, bank 4.6, modes 3.5, the rest 10.8). The sum moves with the machine's load. Two earlier clean-clone runs during this work read 92.4 core-minutes in 26.3 minutes at 583ff69 and 112.8 core-minutes in 21.2 minutes at 7c89974, before the model's OTA deck and the phases bench lost most of their time, and the release run at caa2372 read 96.1. Each run draws and extracts the slice afresh. `signoff run --release` at caa2372, which differs from 1c13ae0 only in the datasheet and the documents, passed its release bars on both configurations, with samux4 OPEN on the out-of-reach row alone.
 
 ## Blocks
 
