@@ -480,3 +480,9 @@ run named in the README.
        recorded attempts as out_of_reach.
      - ``signoff run --release`` at caa2372 passed its bars on both
        configurations, with samux4 OPEN on pad_overrange alone.
+   * - R40
+     - The datasheet called pad cell leakage pin leakage.
+     - minor
+     - The pad_leakage row and leakage columns name the pad cell alone, and
+       the datasheet adds that a pin near either rail can draw over 2 nA.
+     - The datasheet, Electrical characteristics.

@@ -62,6 +62,12 @@ SOURCE = {
     "seq_flow": "RTL through the flow",
 }
 
+# Conditions in fuller words than the limits file's
+CONDITIONS = {
+    "pad_leakage": "largest input current of one pad cell, without the SHA's input switch behind it, over inputs "
+                   "from 0 V to the supply, schematic",
+}
+
 PORTS = [
     ("in1p, in1n ... in4p, in4n", "analog in", "channel inputs, 0.55 to 1.05 V a side"),
     ("outp, outn", "analog out", "to the converter's 1 pF a side sampling capacitors"),
@@ -303,7 +309,7 @@ def conditions(row):
             words.append(f"{value} V")
         else:
             words.append(f"{name} = {value}")
-    text = row.get("about", "")
+    text = CONDITIONS.get(row.get("name"), row.get("about", ""))
     if words:
         text += f" (at {' and '.join(words)} at every corner)"
     return text
@@ -710,7 +716,8 @@ def plot_noise(data, run, corner, path):
 # Electrical characteristics
 
 def pin_lines(runs, corners, values):
-    lines = ["| corner | pin capacitance | leakage at the corner | leakage at 85 C and 1.98 V |", "|---|---|---|---|"]
+    lines = ["| corner | pin capacitance | pad cell leakage at the corner | pad cell leakage at 85 C and 1.98 V |",
+             "|---|---|---|---|"]
     leakage = values.get("pad_leakage", [])
     for corner in corners:
         log = runs / "samux4" / "spec" / "pad" / corner / "run.log"
@@ -1083,8 +1090,10 @@ def document(inputs):
         "",
         "## Electrical characteristics",
         "",
-        f"Input pins, from the pad bench (schematic) at {run}. The pin capacitance is taken at 1 MHz, and the "
-        "leakage is the largest input current over inputs from 0 V to the supply.",
+        f"Input pins, from the pad bench (schematic) at {run}. The pin capacitance is taken at 1 MHz. The leakage "
+        "columns are the pad cell alone, as the largest input current over inputs from 0 V to the supply. The "
+        "SHA's input switch behind each pad adds its own leakage, so a pin draws more than its pad cell. With the "
+        "pin near either rail, outside the input range, a pin can draw more than 2 nA.",
         "",
         *pin_lines(inputs["runs"], corners, values),
         "",

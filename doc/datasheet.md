@@ -132,7 +132,7 @@ Each row gives its least figure, its figure at tt and its greatest figure over t
 | mismatch_ch4 | channel 4 with its load, settling error in every one of 30 fixed-seed runs | ss_cold, 30 samples | 4.8 (best of 30) | not judged at tt | 17.2 (worst of 30) | at most 250 | uV | extracted | mismatch at caa2372 | met |
 | offset_ch1 | output offset sigma of channel 1 before dark-frame correction | ss_cold, 30 samples | 2.28 (sigma) | not judged at tt | 2.28 (sigma) | at most 3 | mV | extracted | mismatch at caa2372 | met |
 | offset_ch4 | output offset sigma of channel 4 before dark-frame correction | ss_cold, 30 samples | 2.43 (sigma) | not judged at tt | 2.43 (sigma) | at most 3 | mV | extracted | mismatch at caa2372 | met |
-| pad_leakage | largest input current of one pad cell over inputs from 0 V to the supply, schematic (at 85 C and 1.98 V at every corner) | every corner | 0.0465 | 0.0465 | 0.0465 | at most 2 | nA | schematic | pad at caa2372 | met |
+| pad_leakage | largest input current of one pad cell, without the SHA's input switch behind it, over inputs from 0 V to the supply, schematic (at 85 C and 1.98 V at every corner) | every corner | 0.0465 | 0.0465 | 0.0465 | at most 2 | nA | schematic | pad at caa2372 | met |
 | power | total supply power averaged over one 1 us conversion frame | tt | 2.58 | 2.58 | 2.58 | at most 6 | mW | extracted | frame at caa2372 | met |
 | stability_dm | phase margin of the SHA's differential loop in hold, with and without the converter load | every corner | 74.4 | 77.8 | 79.9 | at least 60 | deg | schematic copy | stability at caa2372 | met |
 | stability_cm | phase margin of the common-mode feedback loop in hold | every corner | 72.6 | 73.5 | 74.1 | at least 45 | deg | schematic copy | stability at caa2372 | met |
@@ -183,9 +183,9 @@ The drawn slice has its own configuration (sha), which judges the slice alone on
 
 ## Electrical characteristics
 
-Input pins, from the pad bench (schematic) at caa2372. The pin capacitance is taken at 1 MHz, and the leakage is the largest input current over inputs from 0 V to the supply.
+Input pins, from the pad bench (schematic) at caa2372. The pin capacitance is taken at 1 MHz. The leakage columns are the pad cell alone, as the largest input current over inputs from 0 V to the supply. The SHA's input switch behind each pad adds its own leakage, so a pin draws more than its pad cell. With the pin near either rail, outside the input range, a pin can draw more than 2 nA.
 
-| corner | pin capacitance | leakage at the corner | leakage at 85 C and 1.98 V |
+| corner | pin capacitance | pad cell leakage at the corner | pad cell leakage at 85 C and 1.98 V |
 |---|---|---|---|
 | tt | 145 fF | 0.00201 nA | 0.0465 nA |
 | ss_cold | 164 fF | 0.00163 nA | 0.0465 nA |
