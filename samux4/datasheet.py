@@ -62,7 +62,8 @@ SOURCE = {
     "seq_flow": "RTL through the flow",
 }
 
-# Conditions in fuller words than the limits file's
+# Conditions in fuller words than the limits file's. That file stays equal to
+# the locked limits, so the datasheet's wording is kept here instead.
 CONDITIONS = {
     "pad_leakage": "largest input current of one pad cell, without the SHA's input switch behind it, over inputs "
                    "from 0 V to the supply, schematic",
